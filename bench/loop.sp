@@ -1,0 +1,214 @@
+* kahvi-rail loop gain at the ea input, Tian's probe
+.include ../circuit/kahvi_rail.spice
+
+* regulator with FB split at the ea input: FBE is the ea input, and FBD is the divider tap with
+* every other load of FB. This wiring mirrors circuit/kahvi_rail.spice line for line, so keep
+* the two in step.
+.subckt kahvi_rail_probed VDD VSS VREF IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0 OUT FBD FBE
+xbias VDD VSS EN IBIAS PB ENB bias
+xss VSS VREF ENB VREFS softstart
+xea VDD VSS FBE VREFS PB TAIL X EA_OUT ea
+xsf VDD VSS EA_OUT GATE PB sf
+xpass VDD GATE OUT TAIL EA_OUT pass
+xcmp VDD VSS VREFS FC IBIAS TRIP cmp
+xcmpo VDD VSS FO VREFS IBIAS OVR cmp
+xsc VDD VSS TRIP OVR FBD VREFS IBIAS PB GATE X EA_OUT sinkclamp
+xdiv OUT VSS FC FBD FO TRIM3 TRIM2 TRIM1 TRIM0 div
+xcout OUT VSS cout
+cwgate GATE VSS 100f
+cwout OUT VSS 200f
+cwea EA_OUT VSS 20f
+cwx X VSS 10f
+cwfb FBD VSS 20f
+cwfc FC VSS 20f
+cwfo FO VSS 20f
+cwtrip TRIP VSS 20f
+cwovr OVR VSS 20f
+.ends kahvi_rail_probed
+
+* regulator, code 8
+xdut vdd 0 vref ibias en t3 t0 t0 t0 out fbd fbe kahvi_rail_probed
+
+* probe: series source from the divider tap to the ea input, shunt current into the tap
+vprobe fbe fbd dc 0 ac 0
+iprobe 0 fbd dc 0 ac 0
+
+* supply, reference, bias and pins through source impedances
+vsup vdd 0 {vdd}
+vr vrs 0 0.6
+rr vrs vref 1k
+cr vref 0 1p
+ib 0 ibias 1u
+rib ibias 0 100meg
+ren vdd en 1k
+rt3 vdd t3 1k
+rt0 t0 0 1k
+
+* load: NMOS mirror 1:10 from a reference current
+iref vdd lref dc 0
+xld lref lref 0 0 sg13_lv_nmos w=4u l=0.5u
+xlo1 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
+xlo2 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
+xlo3 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
+xlo4 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
+xlo5 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
+xlo6 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
+xlo7 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
+xlo8 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
+xlo9 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
+xlo10 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
+vload out lm 0
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set loads = ( 0 50u 400u )
+set nominal = ( 0 0.5m 4m )
+set label = ( "no load" "load 0.5m" "load 4m" )
+set pmname = ( "pm_noload_deg" "pm_05ma_deg" "pm_4ma_deg" )
+set fcname = ( "fc_noload_khz" "fc_05ma_khz" "fc_4ma_khz" )
+set gmname = ( "gm_noload_db" "gm_05ma_db" "gm_4ma_db" )
+set failed = 0
+foreach run 1 2 3
+  set bad = 0
+  set il = $loads[$run]
+  set at = "$label[$run]"
+  alter iref dc = $il
+
+  * check the operating point: in regulation, fast path idle, load as set
+  op
+  let vsupply = v(vdd)
+  let inom = $nominal[$run]
+  let vout = v(out)
+  let vtrip = v(xdut.trip)
+  let vovr = v(xdut.ovr)
+  let iload = i(vload)
+  if abs(vout - 0.8) > 0.04
+    echo "Error: loop bench, at $at OUT is $&vout V at the operating point, not regulating"
+    set failed = 1
+    set bad = 1
+  end
+  if (vtrip > vsupply / 2) or (vovr > vsupply / 2)
+    echo "Error: loop bench, at $at the comparator or the clamp is tripped at the operating point"
+    set failed = 1
+    set bad = 1
+  end
+  if abs(iload - inom) > 0.1 * inom + 20u
+    echo "Error: loop bench, at $at the load is $&iload A, expected $&inom A"
+    set failed = 1
+    set bad = 1
+  end
+
+  if $bad = 0
+
+    * check the operating point holds: OUT must not swing, nor grow, in a transient from it
+    tran 1n 5u
+    let tend = time[length(time) - 1]
+    if tend < 5u * 0.999
+      echo "Error: loop bench, at $at the transient stopped at $&tend s"
+      quit 1
+    end
+    let early = -1
+    let late = -1
+    meas tran early pp v(out) from=1u to=2u > /dev/null
+    meas tran late pp v(out) from=4u to=5u > /dev/null
+    if (early = -1) or (late = -1)
+      echo "Error: loop bench, at $at no output swing measured"
+      quit 1
+    end
+    if (late > 1m) or ((late > 10u) and (late > 2 * early))
+      let early_uv = early * 1e6
+      let late_uv = late * 1e6
+      echo "Error: loop bench, at $at OUT swings $&early_uv uV then $&late_uv uV peak to peak in a transient from the operating point, which is not stable"
+      set failed = 1
+      set bad = 1
+    end
+
+    * voltage injection, then current injection
+    alter @vprobe[acmag] = 1
+    alter @iprobe[acmag] = 0
+    ac dec 40 10 1g
+    let tv = -v(fbd) / v(fbe)
+    set vplot = $curplot
+    alter @vprobe[acmag] = 0
+    alter @iprobe[acmag] = 1
+    ac dec 40 10 1g
+    let tv = {$vplot}.tv
+    let ti = (1 + i(vprobe)) / (-i(vprobe))
+
+    * combine the two (Middlebrook's double injection, in Tian's form)
+    let tl = (tv * ti - 1) / (tv + ti + 2)
+    let gdb = db(tl)
+    let ph = cph(tl) * 180 / pi
+    let lf = log10(frequency)
+    let n = length(gdb)
+
+    * check the sign: the opened loop must be negative feedback, phase near 0 at the low end
+    let ph0 = ph[0]
+    let g0 = gdb[0]
+    if abs(ph0) > 45
+      echo "Error: loop bench, at $at the loop gain at 10 Hz is $&g0 dB at $&ph0 deg, so the opened loop is not negative feedback and has no margins"
+      set failed = 1
+      set bad = 1
+    end
+
+    * find every unity crossing, keeping the lowest margin and the highest crossing
+    let ncross = 0
+    let pmmin = 1e9
+    let kc = 0
+    let k = 1
+    while k < n
+      let g1 = gdb[k-1]
+      let g2 = gdb[k]
+      if ((g1 > 0) and (g2 <= 0)) or ((g1 <= 0) and (g2 > 0))
+        let a = g1 / (g1 - g2)
+        let fc = 10^(lf[k-1] + a * (lf[k] - lf[k-1]))
+        let pmx = 180 + ph[k-1] + a * (ph[k] - ph[k-1])
+        let pmx = pmx - 360 * floor((pmx + 180) / 360)
+        if pmx < pmmin
+          let pmmin = pmx
+        end
+        let ncross = ncross + 1
+        let kc = k
+      end
+      let k = k + 1
+    end
+
+    * gain margin at the first phase crossing of 180 deg above the highest unity crossing
+    let wph = ph - 360 * floor((ph + 180) / 360)
+    let gm = 0
+    let nphase = 0
+    let k = kc + 1
+    while (k < n) and (nphase = 0) and (ncross > 0)
+      if abs(wph[k] - wph[k-1]) > 180
+        let d1 = 180 - abs(wph[k-1])
+        let d2 = 180 - abs(wph[k])
+        let a = d1 / (d1 + d2)
+        let gm = -(gdb[k-1] + a * (gdb[k] - gdb[k-1]))
+        let nphase = 1
+      end
+      let k = k + 1
+    end
+
+    * report, or fail when the loop never crosses unity gain
+    if ncross = 0
+      echo "Error: loop bench, no unity-gain crossing between 10 Hz and 1 GHz at $at"
+      set failed = 1
+      set bad = 1
+    end
+    if $bad = 0
+      let fck = fc / 1e3
+      echo "$pmname[$run] = $&pmmin"
+      echo "$fcname[$run] = $&fck"
+      if nphase = 1
+        echo "$gmname[$run] = $&gm"
+      end
+    end
+  end
+  destroy all
+end
+if $failed = 1
+  quit 1
+end
+.endc
+.end
