@@ -18,10 +18,12 @@ covers it. Figures are from schematic runs at the typical corner.
    * - 1. A sink sized by charge for the 0 to 4 mA step overdrives GATE on a 0 to 1 mA step,
        so OUT overshoots past the clamp and the two retrigger until the ea catches up.
      - High
-     - The charge-metered sink was replaced by a pair (FB against VREFS) enabled by TRIP,
-       whose pull falls as OUT recovers. Smaller steps (0 to 1, 2 to 4, 4 to 2 mA) are not yet
-       in the step bench; the case stays open and is on the pending list.
-     - Not run yet (pending list)
+     - The charge-metered sink was replaced by a pair (FB against VREFS) enabled by TRIP. The
+       case still holds: a 0 to 1 mA step in 10 ns at typical (the step deck with a 100 uA
+       reference) dips 194 mV and is followed by 15 TRIP and 32 clamp pulses, and OUT does not
+       settle within 1 us. The 0 to 1, 2 to 4 and 4 to 2 mA edges are not yet in the step bench;
+       open and on the pending list.
+     - One plain ngspice run of the step deck at 0 to 1 mA, typical
    * - 2. Neither the load-tracked tail nor a drag on EA_OUT moves the Miller capacitor's
        charge within 100 ns; after release the second stage returns EA_OUT to its old value.
      - High

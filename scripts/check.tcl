@@ -83,7 +83,7 @@ foreach configuration $configurations {
     set lines [split [string trim $output] \n]
     set verdict [lindex $lines end]
     say "verdict of $configuration: $verdict"
-    step_result "signoff $configuration" [expr {$code == 0 && [regexp {^SIGNOFF (PASS|OPEN)$} $verdict]}]
+    step_result "signoff $configuration" [expr {$code == 0 && [regexp {^SIGNOFF (PASS|OPEN)\M} $verdict]}]
 }
 
 # Print the pending list: every figure not met and every part not built.

@@ -6,14 +6,15 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
+# Record a failed run too, then fail at the end.
 set output {}
+set failed 0
 foreach code {0 15} {
     puts "step_codes: slow_cold, code $code"
     flush stdout
     if {[catch {exec signoff sim signoff/kahvi-rail.toml step --corner slow_cold --samples 0 --at code=$code 2>@1} text]} {
-        puts $text
-        puts stderr "step_codes: signoff sim failed at code $code"
-        exit 1
+        incr failed
+        set text "FAILED: $text"
     }
     puts $text
     lappend output "code $code" $text ""
@@ -25,3 +26,4 @@ puts $channel "Load step at slow_cold, schematic, trim codes 0 and 15, as signof
 puts $channel [join $output \n]
 close $channel
 puts "step_codes: wrote doc/step-codes.txt"
+exit [expr {$failed > 0}]

@@ -79,6 +79,31 @@ EA_OUT a little more than it pulls X, so the Miller charge moves while EA_OUT ri
 undershoot was 162 mV with a 0.25 mA sink tail, 128 mV with 0.5 mA and 116 mV with 1 mA (limiter
 ratios 125, 250 and 500 on 2 uA; the tail is shared by three legs). The limiter was set to 500.
 
+**Undershoot with the present comparator (function_tt, three attempts).** With the comparator of
+circuit/cmp.spice (3.7 ns from FC crossing VREFS to TRIP) the fast path starts when OUT is already
+about 150 mV low. Attempt one, the sink as a pair on a 1 mA tail with the X lift: 468 mV at
+typical, and the sink and clamp then alternate. Attempt two, weaker clamp (88 uA nominal) and the
+same sink: 262 mV, still alternating (the committed cut). Attempt three, an AC-coupled fall
+detector on OUT (0.5 pF into a PMOS diode, or into an inverter held at its own threshold through
+1 MOhm) enabling the sink beside TRIP: it fired at 80 to 100 mV of droop, 5 ns into the ramp,
+and gave 340 to 350 mV. Cause, in every case: a detector at a few uA cannot swing a node of tens of
+fF fast enough on a 24 mV/ns ramp; a diode-biased detector must first drop by nVt ln(I/Ibias)
+before it passes current. The row stays open at 261.8 mV. A comparator of about 0.5 ns is needed;
+with a stand-in of that speed the same sink gave 116 mV.
+
+**Second-stage sense copy fights the fast path.** The 1/100 copy of the pass current into
+EA_OUT balances the two ea stages at DC, but it follows GATE at once: when the sink pulls GATE
+down, the copy pushes 40 uA more into EA_OUT than the second stage, held by the Miller capacitor,
+can absorb. EA_OUT rises, the follower lets go of GATE, and GATE drifts back up through the
+follower's source, so the sink fires again. Five us after a 0 to 4 mA step EA_OUT was still
+0.725 V instead of near 0.41 V. Not fixed; the copy needs a path that does not reach EA_OUT
+faster than the tail copy reaches X.
+
+**Operating point at slow_cold.** The step, loop and trim decks stopped with "timestep too
+small" at the operating point at slow_cold, and the kit's rppd thermal nodes were reported as
+singular. A 1 TOhm shunt on every node (rshunt in the [spice] options) let the step deck start at
+slow_cold; the loop deck there still fails.
+
 ## Comparator
 
 The comparator `cmp` sets TRIP while FC is below VREFS. It has two stages. The first is an NMOS pair
