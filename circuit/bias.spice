@@ -4,16 +4,18 @@
 * which turns every mirror in the IP off.
 .subckt bias VDD VSS EN NB PB ENB
 
-* enable inverter
+* enable inverter: minimum devices, it only drives the reset switches
 xinvp ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xinvn ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* input diode, 1 uA from the pin
+* input diode, 1 uA from the pin; L 2u for matching to every block's mirror
 xmd NB NB VSS VSS sg13_lv_nmos w=2u l=2u
+* NB reset: a few kOhm, far below the diode's 1/gm, so the pin current goes to VSS
 xoff NB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* PMOS reference, 1 uA
+* PMOS reference, 1 uA: one NMOS unit pulls it out of the PMOS diode
 xmn1 PB NB VSS VSS sg13_lv_nmos w=2u l=2u
 xmpd PB PB VDD VDD sg13_lv_pmos w=4u l=2u
+* PB reset to VDD while EN is low
 xpoff PB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 .ends bias

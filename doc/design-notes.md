@@ -99,10 +99,11 @@ follower's source, so the sink fires again. Five us after a 0 to 4 mA step EA_OU
 0.725 V instead of near 0.41 V. Not fixed; the copy needs a path that does not reach EA_OUT
 faster than the tail copy reaches X.
 
-**Operating point at slow_cold.** The step, loop and trim decks stopped with "timestep too
-small" at the operating point at slow_cold, and the kit's rppd thermal nodes were reported as
-singular. A 1 TOhm shunt on every node (rshunt in the [spice] options) let the step deck start at
-slow_cold; the loop deck there still fails.
+**Operating point at slow_cold.** The step, loop and trim decks stop with "timestep too small"
+at the operating point at slow_cold, and the kit's rppd thermal nodes are reported as singular.
+A 1 TOhm shunt on every node (rshunt in the [spice] options) let the step deck start at
+slow_cold in one sample of five, but the loop deck then lost its operating point at typical, the
+only corner where both margin rows were met. The shunt was removed; the failure is open.
 
 ## Comparator
 
