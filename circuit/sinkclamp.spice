@@ -3,9 +3,9 @@
 * GATE down (0.39-0.42 mA for FB 0-40 mV low, typical) and lift X, the ea's first-stage output,
 * by half as much, so the Miller charge moves with GATE and EA_OUT lands with it instead of the
 * follower pulling GATE back after release. Clamp: while OVR is high, the FB side of a pair lifts
-* GATE (0.23-0.28 mA for FB 20-60 mV high) and, through small copies, pulls X down by a tenth and
-* lifts EA_OUT by a seventh of that, so EA_OUT rises with GATE. Every leg is dark while its
-* comparator output is low.
+* GATE (73-95 uA for FB 20-60 mV high) and, through small copies, pulls X down by a tenth and
+* lifts EA_OUT by a sixth, so EA_OUT rises with GATE. Every leg is dark while its comparator
+* output is low.
 .subckt sinkclamp VDD VSS TRIP OVR FB VREFS NB PB GATE X EA_OUT
 
 * NMOS limiter bias: 2 uA into a 0.5/0.13 diode
