@@ -58,7 +58,7 @@ fast_hot (ff, 1.32 V, 85 C), with five fixed-seed mismatch samples where the row
 | overshoot | at most 80 mV | 474 mV; no value at slow_cold | fast_hot | schematic | missed |
 | settle | at most 150 ns | 990 ns; no value at slow_cold | fast_hot | schematic | missed |
 | pm_noload | at least 45 deg | 62.9 deg at typical; no value at slow_cold, fast_hot | typical | schematic | missed at two corners |
-| pm_4ma | at least 45 deg | 79.6 deg at fast_hot; no value at slow_cold | fast_hot | schematic | missed at one corner |
+| pm_4ma | at least 45 deg | 87.9 deg at typical; no value at slow_cold, fast_hot | typical | schematic | missed at two corners |
 | psrr | at least 18 dB | -13.2 dB | slow_cold | schematic | missed |
 | iq | at most 60 uA | no value | typical | schematic | missed |
 | trim | at most 1.0 % | no value | all | schematic | missed |
@@ -73,7 +73,8 @@ fast_hot (ff, 1.32 V, 85 C), with five fixed-seed mismatch samples where the row
 | trim_stretch | at most 0.5 % | no value | | schematic | printed only |
 | model_agreement_mv (goal) | at most 15 mV | model not built | typical | model | open |
 
-At typical the loop bench also gives 72.1 deg at 0.5 mA, with crossings of 45.7 kHz (no load),
+At fast_hot the loop deck printed 79.6 deg at 4 mA, but signoff voids that run because its
+no-load part failed. At typical the loop bench also gives 72.1 deg at 0.5 mA, with crossings of 45.7 kHz (no load),
 327 kHz (0.5 mA) and 995 kHz (4 mA); the psrr bench gives a GATE/VDD tracking of 0.91 at 1 MHz.
 
 ## Use
