@@ -4,9 +4,10 @@
 * regulator, code 8
 xdut vdd 0 vref ibias en t3 t0 t0 t0 out kahvi_rail
 
-* supply, reference, bias and pins through source impedances
-vsup vdd 0 {vdd}
-vr vrs 0 0.6
+* supply ramped up in 10 us, the reference following it to 0.6 V as an on-chip one would;
+* bias and pins through source impedances
+vsup vdd 0 pwl(0 0 10u {vdd})
+vr vrs 0 pwl(0 0 {10u * 0.6 / vdd} 0.6)
 rr vrs vref 1k
 cr vref 0 1p
 ib 0 ibias 1u
@@ -15,10 +16,10 @@ ren vdd en 1k
 rt3 vdd t3 1k
 rt0 t0 0 1k
 
-* load: NMOS mirror 1:10 stepped through 0, 0.5, 1, 2, 3 and 4 mA, 100 ns edges.
-* The first plateau is longer, so a start from a poor operating point has time to settle.
-iref vdd lref pwl(0 0 8u 0 8.1u 50u 12u 50u 12.1u 100u 16u 100u 16.1u 200u 20u 200u
-+ 20.1u 300u 24u 300u 24.1u 400u 28u 400u)
+* load: NMOS mirror 1:10 stepped through 0, 0.5, 1, 2, 3 and 4 mA, 100 ns edges, after the
+* start-up has settled
+iref vdd lref pwl(0 0 30u 0 30.1u 50u 34u 50u 34.1u 100u 38u 100u 38.1u 200u 42u 200u
++ 42.1u 300u 46u 300u 46.1u 400u 50u 400u)
 xld lref lref 0 0 sg13_lv_nmos w=4u l=0.5u
 xlo1 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
 xlo2 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -35,16 +36,16 @@ vload out lm 0
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(out) v(xdut.ea_out) i(vload)
-set wstart = ( 6.5u 10.5u 14.5u 18.5u 22.5u 26.5u )
-set wend = ( 8u 12u 16u 20u 24u 28u )
+save v(out) v(xdut.xcore.ea_out) i(vload)
+set wstart = ( 28.5u 32.5u 36.5u 40.5u 44.5u 48.5u )
+set wend = ( 30u 34u 38u 42u 46u 50u )
 set nominal = ( 0 0.5m 1m 2m 3m 4m )
 let errmax = 0
 let eamin = 10
 
 * run plateau by plateau, and stop at the first one where OUT does not settle
-stop when time > 8u
-tran 1n 28u 0 1n
+stop when time > 30u
+tran 1n 50u 0 1n
 foreach w 1 2 3 4 5 6
   if $w > 1
     delete all
@@ -66,7 +67,7 @@ foreach w 1 2 3 4 5 6
   let il = -1
   meas tran vhi max v(out) from=$wstart[$w] to=$wend[$w] > /dev/null
   meas tran vlo min v(out) from=$wstart[$w] to=$wend[$w] > /dev/null
-  meas tran ealo min v(xdut.ea_out) from=$wstart[$w] to=$wend[$w] > /dev/null
+  meas tran ealo min v(xdut.xcore.ea_out) from=$wstart[$w] to=$wend[$w] > /dev/null
   meas tran il avg i(vload) from=$wstart[$w] to=$wend[$w] > /dev/null
   if (vhi = -1) or (vlo = -1) or (ealo = -1) or (il = -1)
     echo "Error: dc bench, a measure found nothing in window $w"

@@ -6,10 +6,10 @@ xdut vddp 0 vref ibp en t3 t0 t0 t0 out kahvi_rail
 vidd vdd vddp 0
 vib ibias ibp 0
 
-* supply ramped up in 5 us, with the reference following it to 0.6 V as an on-chip one would
+* supply ramped up in 10 us, with the reference following it to 0.6 V as an on-chip one would
 * (bias and pins through source impedances)
-vsup vdd 0 pwl(0 0 5u {vdd})
-vr vrs 0 pwl(0 0 {5u * 0.6 / vdd} 0.6)
+vsup vdd 0 pwl(0 0 10u {vdd})
+vr vrs 0 pwl(0 0 {10u * 0.6 / vdd} 0.6)
 rr vrs vref 1k
 cr vref 0 1p
 ib 0 ibias 1u
@@ -33,28 +33,30 @@ xlo10 out 0 0 0 sg13_lv_nmos w=4u l=0.5u
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(out) v(vdd) v(xdut.trip) v(xdut.ovr) i(vidd) i(vib)
-tran 1n 30u 0 1n
+save v(out) v(vdd) v(xdut.xcore.trip) v(xdut.xcore.ovr) i(vidd) i(vib)
+tran 1n 35u 0 1n
 let tend = time[length(time) - 1]
-if tend < 30u * 0.999
+if tend < 35u * 0.999
   echo "Error: iq bench, the transient stopped at $&tend s"
   quit 1
 end
 set failed = 0
 
-* average over the settled window, 20 to 30 us
+* average over the settled window, 25 to 35 us
 let idd = -1
 let ibp = -1
 let vout = -1
 let trip = -1
 let ovr = -1
-meas tran idd avg i(vidd) from=20u to=30u > /dev/null
-meas tran ibp avg i(vib) from=20u to=30u > /dev/null
-meas tran vout avg v(out) from=20u to=30u > /dev/null
-meas tran trip max v(xdut.trip) from=20u to=30u > /dev/null
-meas tran ovr max v(xdut.ovr) from=20u to=30u > /dev/null
-if (idd = -1) or (ibp = -1) or (vout = -1) or (trip = -1) or (ovr = -1)
-  echo "Error: iq bench, a measure over 20 to 30 us found nothing"
+let vpp = -1
+meas tran idd avg i(vidd) from=25u to=35u > /dev/null
+meas tran ibp avg i(vib) from=25u to=35u > /dev/null
+meas tran vout avg v(out) from=25u to=35u > /dev/null
+meas tran trip max v(xdut.xcore.trip) from=25u to=35u > /dev/null
+meas tran ovr max v(xdut.xcore.ovr) from=25u to=35u > /dev/null
+meas tran vpp pp v(out) from=25u to=35u > /dev/null
+if (idd = -1) or (ibp = -1) or (vout = -1) or (trip = -1) or (ovr = -1) or (vpp = -1)
+  echo "Error: iq bench, a measure over 25 to 35 us found nothing"
   quit 1
 end
 
@@ -62,6 +64,11 @@ end
 let itotal = (idd + ibp) * 1e6
 if abs(vout - 0.8) > 0.04
   echo "Error: iq bench, OUT averages $&vout V over the window while the pins draw $&itotal uA, not regulating"
+  set failed = 1
+end
+if vpp > 5m
+  let vpp_mv = vpp * 1000
+  echo "Error: iq bench, OUT moves $&vpp_mv mV peak to peak over the window, so it is not idle"
   set failed = 1
 end
 let vhalf = v(vdd)[length(time) - 1] / 2

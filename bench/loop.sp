@@ -1,41 +1,18 @@
 * kahvi-rail loop gain at the ea input, Tian's probe
 .include ../circuit/kahvi_rail.spice
 
-* regulator with FB split at the ea input: FBE is the ea input, and FBD is the divider tap with
-* every other load of FB. This wiring mirrors circuit/kahvi_rail.spice line for line, so keep
-* the two in step.
-.subckt kahvi_rail_probed VDD VSS VREF IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0 OUT FBD FBE
-xbias VDD VSS EN IBIAS PB ENB bias
-xss VSS VREF ENB VREFS softstart
-xea VDD VSS FBE VREFS PB TAIL X EA_OUT ea
-xsf VDD VSS EA_OUT GATE PB sf
-xpass VDD GATE OUT TAIL EA_OUT pass
-xcmp VDD VSS VREFS FC IBIAS TRIP cmp
-xcmpo VDD VSS FO VREFS IBIAS OVR cmp
-xsc VDD VSS TRIP OVR FBD VREFS IBIAS PB GATE X EA_OUT sinkclamp
-xdiv OUT VSS FC FBD FO TRIM3 TRIM2 TRIM1 TRIM0 div
-xcout OUT VSS cout
-cwgate GATE VSS 100f
-cwout OUT VSS 200f
-cwea EA_OUT VSS 20f
-cwx X VSS 10f
-cwfb FBD VSS 20f
-cwfc FC VSS 20f
-cwfo FO VSS 20f
-cwtrip TRIP VSS 20f
-cwovr OVR VSS 20f
-.ends kahvi_rail_probed
 
-* regulator, code 8
-xdut vdd 0 vref ibias en t3 t0 t0 t0 out fbd fbe kahvi_rail_probed
+* regulator, code 8, with FB split at the ea input: FBE is the ea input, FBD the divider tap
+xdut vdd 0 vref ibias en t3 t0 t0 t0 out fbd fbe kahvi_rail_loop
 
 * probe: series source from the divider tap to the ea input, shunt current into the tap
 vprobe fbe fbd dc 0 ac 0
 iprobe 0 fbd dc 0 ac 0
 
-* supply, reference, bias and pins through source impedances
-vsup vdd 0 {vdd}
-vr vrs 0 0.6
+* supply, reference, bias and pins through source impedances; the transient ramps the supply
+* up in 10 us, the reference following it to 0.6 V as an on-chip one would
+vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vr vrs 0 dc 0.6 pwl(0 0 {10u * 0.6 / vdd} 0.6)
 rr vrs vref 1k
 cr vref 0 1p
 ib 0 ibias 1u
@@ -44,8 +21,9 @@ ren vdd en 1k
 rt3 vdd t3 1k
 rt0 t0 0 1k
 
-* load: NMOS mirror 1:10 from a reference current
-iref vdd lref dc 0
+* load: NMOS mirror 1:10 from a reference current; the transient steps it to 0.5 mA at 25 us
+* and to 4 mA at 35 us
+iref vdd lref dc 0 pwl(0 0 25u 0 25.1u 50u 35u 50u 35.1u 400u)
 xld lref lref 0 0 sg13_lv_nmos w=4u l=0.5u
 xlo1 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
 xlo2 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -69,6 +47,44 @@ set pmname = ( "pm_noload_deg" "pm_05ma_deg" "pm_4ma_deg" )
 set fcname = ( "fc_noload_khz" "fc_05ma_khz" "fc_4ma_khz" )
 set gmname = ( "gm_noload_db" "gm_05ma_db" "gm_4ma_db" )
 set failed = 0
+
+* start from a supply ramp and read the settled state at each load
+set tfrom = ( 24u 34u 44u )
+set tto = ( 25u 35u 45u )
+save v(out) v(vdd) v(xdut.gate) v(xdut.trip) v(xdut.ovr)
+tran 1n 45u 0 1n
+let tend = time[length(time) - 1]
+if tend < 45u * 0.999
+  echo "Error: loop bench, the transient from the supply ramp stopped at $&tend s"
+  quit 1
+end
+let vh = v(vdd)[length(time) - 1] / 2
+set ramp_out = ( )
+set ramp_gate = ( )
+foreach run 1 2 3
+  let t_out = -1
+  let t_gate = -1
+  let t_pp = -1
+  let t_trip = -1
+  let t_ovr = -1
+  meas tran t_out avg v(out) from=$tfrom[$run] to=$tto[$run] > /dev/null
+  meas tran t_gate avg v(xdut.gate) from=$tfrom[$run] to=$tto[$run] > /dev/null
+  meas tran t_pp pp v(out) from=$tfrom[$run] to=$tto[$run] > /dev/null
+  meas tran t_trip max v(xdut.trip) from=$tfrom[$run] to=$tto[$run] > /dev/null
+  meas tran t_ovr max v(xdut.ovr) from=$tfrom[$run] to=$tto[$run] > /dev/null
+  if (t_out = -1) or (t_gate = -1) or (t_pp = -1) or (t_trip = -1) or (t_ovr = -1)
+    echo "Error: loop bench, the settled state at $label[$run] was not measured"
+    quit 1
+  end
+  if (t_pp > 5m) or (t_trip > vh) or (t_ovr > vh)
+    echo "Error: loop bench, at $label[$run] the regulator is not idle after the ramp (OUT $&t_out V, $&t_pp V peak to peak)"
+    set failed = 1
+  end
+  set ramp_out = ( $ramp_out $&t_out )
+  set ramp_gate = ( $ramp_gate $&t_gate )
+end
+destroy all
+
 foreach run 1 2 3
   set bad = 0
   set il = $loads[$run]
@@ -79,6 +95,16 @@ foreach run 1 2 3
   op
   let vsupply = v(vdd)
   let inom = $nominal[$run]
+
+  * check the operating point against the state reached from the ramp
+  let r_out = $ramp_out[$run]
+  let r_gate = $ramp_gate[$run]
+  let o_gate = v(xdut.gate)
+  if (abs(v(out) - r_out) > 5m) or (abs(o_gate - r_gate) > 5m)
+    echo "Error: loop bench, at $at the operating point (OUT $&v(out) V, GATE $&o_gate V) differs from the state reached from the ramp (OUT $&r_out V, GATE $&r_gate V)"
+    set failed = 1
+    set bad = 1
+  end
   let vout = v(out)
   let vtrip = v(xdut.trip)
   let vovr = v(xdut.ovr)

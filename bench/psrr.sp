@@ -4,9 +4,10 @@
 * regulator, code 8
 xdut vdd 0 vref ibias en t3 t0 t0 t0 out kahvi_rail
 
-* supply with the AC stimulus, and reference, bias and pins through source impedances
-vsup vdd 0 dc {vdd} ac 1
-vr vrs 0 0.6
+* supply with the AC stimulus; the transient ramps it up in 10 us, the reference following it
+* to 0.6 V as an on-chip one would. Bias and pins through source impedances.
+vsup vdd 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
+vr vrs 0 dc 0.6 pwl(0 0 {10u * 0.6 / vdd} 0.6)
 rr vrs vref 1k
 cr vref 0 1p
 ib 0 ibias 1u
@@ -15,8 +16,21 @@ ren vdd en 1k
 rt3 vdd t3 1k
 rt0 t0 0 1k
 
-* load: NMOS mirror 1:10 from a 400 uA reference, 4 mA
-iref vdd lref dc 400u
+* current injected into OUT, for the closed-loop output impedance
+iz 0 out dc 0 ac 0
+
+* pass-device probe: a copy of the pass block held at the operating point, for gm and gds
+xprobe pvdd pgate pout ptail pea piso picl pass
+vpd pvdd 0 dc {vdd} ac 0
+vpg pgate 0 dc 0.8 ac 0
+vpo pout 0 dc 0.8 ac 0
+vpt ptail 0 0
+vpe pea 0 0
+vpi piso 0 0
+vpc picl 0 0
+
+* load: NMOS mirror 1:10 from a 400 uA reference, 4 mA; the transient starts it at 25 us
+iref vdd lref dc 400u pwl(0 0 25u 0 25.1u 400u)
 xld lref lref 0 0 sg13_lv_nmos w=4u l=0.5u
 xlo1 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
 xlo2 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -35,53 +49,87 @@ vload out lm 0
 set num_threads=1
 set failed = 0
 
-* check the operating point: in regulation, fast path idle, load near 4 mA
-op
-let vout = v(out)
-let iload = i(vload)
-if abs(vout - 0.8) > 0.04
-  echo "Error: psrr bench, OUT is $&vout V at the operating point, not regulating"
-  set failed = 1
-end
-if (v(xdut.trip) > v(vdd) / 2) or (v(xdut.ovr) > v(vdd) / 2)
-  echo "Error: psrr bench, the comparator or the clamp is tripped at the operating point"
-  set failed = 1
-end
-if abs(iload - 4m) > 0.4m
-  echo "Error: psrr bench, load is $&iload A, expected 4 mA"
-  set failed = 1
-end
-
-* check the operating point holds: OUT must not swing, nor grow, in a transient from it
-tran 1n 5u
+* start from a supply ramp and read the settled state at 4 mA
+save v(out) v(vdd) v(xdut.xcore.gate) v(xdut.xcore.trip) v(xdut.xcore.ovr) i(vload)
+tran 1n 35u 0 1n
 let tend = time[length(time) - 1]
-if tend < 5u * 0.999
+if tend < 35u * 0.999
   echo "Error: psrr bench, the transient stopped at $&tend s"
   quit 1
 end
-let early = -1
-let late = -1
-meas tran early pp v(out) from=1u to=2u > /dev/null
-meas tran late pp v(out) from=4u to=5u > /dev/null
-if (early = -1) or (late = -1)
-  echo "Error: psrr bench, no output swing measured"
+let t_out = -1
+let t_gate = -1
+let t_pp = -1
+let t_trip = -1
+let t_ovr = -1
+let t_load = -1
+meas tran t_out avg v(out) from=34u to=35u > /dev/null
+meas tran t_gate avg v(xdut.xcore.gate) from=34u to=35u > /dev/null
+meas tran t_pp pp v(out) from=34u to=35u > /dev/null
+meas tran t_trip max v(xdut.xcore.trip) from=34u to=35u > /dev/null
+meas tran t_ovr max v(xdut.xcore.ovr) from=34u to=35u > /dev/null
+meas tran t_load avg i(vload) from=34u to=35u > /dev/null
+if (t_out = -1) or (t_gate = -1) or (t_pp = -1) or (t_trip = -1) or (t_ovr = -1) or (t_load = -1)
+  echo "Error: psrr bench, the settled state after the ramp was not measured"
   quit 1
 end
-if (late > 1m) or ((late > 10u) and (late > 2 * early))
-  let early_uv = early * 1e6
-  let late_uv = late * 1e6
-  echo "Error: psrr bench, OUT swings $&early_uv uV then $&late_uv uV peak to peak in a transient from the operating point, which is not stable"
-  set failed = 1
+let vh = v(vdd)[length(time) - 1] / 2
+if (t_pp > 5m) or (t_trip > vh) or (t_ovr > vh) or (abs(t_load - 4m) > 0.4m)
+  echo "Error: psrr bench, the regulator is not idle at 4 mA after the ramp (OUT $&t_out V, $&t_pp V peak to peak, load $&t_load A)"
+  quit 1
 end
 
-* ripple transfer at 1 MHz
-ac lin 1 1meg 1meg
-let psrr = -db(v(out) / v(vdd))
-let track = mag(v(xdut.gate) / v(vdd))
-if $failed = 1
+* check that the operating point is that settled state
+op
+let vout = v(out)
+let vgate = v(xdut.xcore.gate)
+let iload = i(vload)
+if (abs(vout - t_out) > 5m) or (abs(vgate - t_gate) > 5m)
+  echo "Error: psrr bench, the operating point (OUT $&vout V, GATE $&vgate V) differs from the state reached from the ramp (OUT $&t_out V, GATE $&t_gate V)"
   quit 1
 end
-echo "psrr_1mhz_db = $&psrr"
-echo "gate_track_1mhz = $&track"
+if (v(xdut.xcore.trip) > v(vdd) / 2) or (v(xdut.xcore.ovr) > v(vdd) / 2)
+  echo "Error: psrr bench, the comparator or the clamp is tripped at the operating point"
+  quit 1
+end
+
+* ripple transfer and GATE tracking at 1 MHz
+ac lin 1 1meg 1meg
+let psrr = -db(v(out) / v(vdd))
+let k = v(xdut.xcore.gate) / v(vdd)
+let track = mag(k)
+let track_deg = cph(k) * 180 / pi
+set psrr_s = "$&psrr"
+set track_s = "$&track"
+set track_deg_s = "$&track_deg"
+
+* closed-loop output impedance at 1 MHz
+alter vsup acmag = 0
+alter iz acmag = 1
+ac lin 1 1meg 1meg
+let zout = mag(v(out))
+set zout_s = "$&zout"
+
+* gm and gds of the pass device at the operating point, from the probe
+alter iz acmag = 0
+alter vpg dc = vgate
+alter vpo dc = vout
+alter vpd dc = {vdd}
+alter vpg acmag = 1
+ac lin 1 1meg 1meg
+let gm_ms = mag(i(vpo)) * 1000
+set gm_s = "$&gm_ms"
+alter vpg acmag = 0
+alter vpo acmag = 1
+ac lin 1 1meg 1meg
+let gds_ms = mag(i(vpo)) * 1000
+set gds_s = "$&gds_ms"
+
+echo "psrr_1mhz_db = $psrr_s"
+echo "gate_track_1mhz = $track_s"
+echo "gate_track_deg_1mhz = $track_deg_s"
+echo "zout_1mhz_ohm = $zout_s"
+echo "pass_gm_ms = $gm_s"
+echo "pass_gds_ms = $gds_s"
 .endc
 .end

@@ -34,7 +34,7 @@ xlo10 out 0 0 0 sg13_lv_nmos w=4u l=0.5u
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(out) v(en)
+save v(out) v(en) v(vdd) v(xdut.xcore.trip) v(xdut.xcore.ovr)
 tran 1n 60u 0 1n
 let tend = time[length(time) - 1]
 if tend < 60u * 0.999
@@ -105,11 +105,31 @@ end
 if reenable_peak_mv < 0
   let reenable_peak_mv = 0
 end
+* count TRIP and OVR pulses during the ramp and after the re-enable
+let vh = v(vdd)[length(time) - 1] / 2
+let tr = v(xdut.xcore.trip) gt vh
+let ov = v(xdut.xcore.ovr) gt vh
+let n = length(tr)
+let tt = time[1,n-1]
+let tr_up = (tr[1,n-1] - tr[0,n-2]) gt 0.5
+let ov_up = (ov[1,n-1] - ov[0,n-2]) gt 0.5
+let w1 = tt lt 40u
+let w2 = tt ge 40u
+let nn = length(tt)
+let trip_pulses_ramp = mean(tr_up and w1) * nn
+let ovr_pulses_ramp = mean(ov_up and w1) * nn
+let trip_pulses_reenable = mean(tr_up and w2) * nn
+let ovr_pulses_reenable = mean(ov_up and w2) * nn
+
 let vout_v = vfin
 echo "vout_v = $&vout_v"
 echo "settle_us = $&settle_us"
 echo "overshoot_mv = $&overshoot_mv"
 echo "reenable_peak_mv = $&reenable_peak_mv"
 echo "reenable_settle_us = $&reenable_settle_us"
+echo "trip_pulses_ramp = $&trip_pulses_ramp"
+echo "ovr_pulses_ramp = $&ovr_pulses_ramp"
+echo "trip_pulses_reenable = $&trip_pulses_reenable"
+echo "ovr_pulses_reenable = $&ovr_pulses_reenable"
 .endc
 .end

@@ -162,10 +162,10 @@ proc regulator_deck {title code vdd temp loads} {
         lappend lines "etrim$bit trim_source$bit 0 vdd 0 $high" "rtrim$bit trim_source$bit trim$bit 1k"
     }
 
-    # step the load reference by 1 us ramps, 10 us apart after start-up
+    # step the load reference by 1 us ramps, 10 us apart, once the no-load start-up has settled
     set points [list 0 0 10u [expr {[lindex $loads 0] / 20.0}]]
-    set windows [list {17u 20u}]
-    set time 20
+    set windows [list {27u 30u}]
+    set time 30
     foreach load [lrange $loads 1 end] {
         lappend points ${time}u [lindex $points end] [expr {$time + 1}]u [expr {$load / 20.0}]
         lappend windows [list [expr {$time + 8}]u [expr {$time + 10}]u]

@@ -112,10 +112,9 @@ xs2 t2 TRIM2 t1 VSS sg13_lv_nmos w=20u l=0.13u ng=2
 xs1 t1 TRIM1 t0 VSS sg13_lv_nmos w=20u l=0.13u ng=2
 xs0 t0 TRIM0 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2
 
-* speed-up capacitors, ratioed to the taps so the divider is flat to the comparator and clamp;
-* the bottom plates include about 50 fF of input gates each (estimate)
-xcfc OUT FC cap_cmim w=25.8u l=25.8u
-xcfcg FC VSS cap_cmim w=11.6u l=11.6u
-xcfo OUT FO cap_cmim w=25.8u l=25.8u
-xcfog FO VSS cap_cmim w=14.7u l=14.7u
+* speed-up capacitors from OUT, ratioed to the taps so FC and FO follow OUT flat; the bottom
+* side of each is the comparator's lead capacitor (1.2 pF on FC, 0.6 pF on FO) plus about
+* 50 fF of input gates
+xcfc OUT FC cap_cmim w=55u l=55u
+xcfo OUT FO cap_cmim w=33.9u l=33.9u
 .ends div

@@ -1,43 +1,43 @@
 * kahvi-rail sink and clamp
-* Sink: while TRIP is high, a three-leg NMOS pair compares FB with VREFS. Its VREFS legs pull
-* GATE down (0.39-0.42 mA for FB 0-40 mV low, typical) and lift X, the ea's first-stage output,
-* by half as much, so the Miller charge moves with GATE and EA_OUT lands with it instead of the
-* follower pulling GATE back after release. Clamp: while OVR is high, the FB side of a pair lifts
-* GATE (73-95 uA for FB 20-60 mV high) and, through small copies, pulls X down by a tenth and
-* lifts EA_OUT by a sixth, so EA_OUT rises with GATE. Every leg is dark while its comparator
-* output is low.
-.subckt sinkclamp VDD VSS TRIP OVR FB VREFS NB PB GATE X EA_OUT
+.subckt sinkclamp VDD VSS TRIP OVR NB PB ICL GATE X
 
-* NMOS limiter bias: 2 uA into a 0.5/0.13 diode
-xlbp vln PB VDD VDD sg13_lv_pmos w=8u l=2u
-xlbn vln vln VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xlbc vln VSS cap_cmim w=18u l=18u
+* sink target: a 1/2000 replica of the pass device at 2 uA sits where GATE carries 4 mA
+xrn g2 NB VSS VSS sg13_lv_nmos w=4u l=2u ng=2
+xrep r r VDD VDD sg13_lv_pmos w=2u l=0.13u
+* level shift to the sink's gate; 1/15 of the sink, so it passes 30 uA with GATE on target
+xmr g2 g2 r VDD sg13_lv_pmos w=20u l=0.13u ng=10
+* 5 pF keeps the sink's own gate-source charge from dragging g2 down with GATE
+xrc g2 VSS cap_cmim w=58u l=58u
 
-* sink tail: TRIP switch over a x500 limiter, about 1 mA shared by the three legs
-xsl ns vln VSS VSS sg13_lv_nmos w=250u l=0.13u ng=25
-xsw st TRIP ns VSS sg13_lv_nmos w=10u l=0.13u ng=2
+* sink: while TRIP is high, pull GATE toward the target; with the X share below, 4.5 mA leaves
+* GATE at no-load level (0.2 V above the target), and the pull-up balances it on the target
+xms sd g2 GATE VDD sg13_lv_pmos w=300u l=0.13u ng=30
+xsw sd TRIP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4
 
-* sink pair: VREFS leg on GATE, FB leg to VDD, second VREFS leg lifts X through a mirror
-xsa GATE VREFS st VSS sg13_lv_nmos w=20u l=0.3u ng=2
-xsb VDD FB st VSS sg13_lv_nmos w=20u l=0.3u ng=2
-xsx sxd VREFS st VSS sg13_lv_nmos w=20u l=0.3u ng=2
-xsxd sxd sxd VDD VDD sg13_lv_pmos w=4u l=0.3u
-xsxo X sxd VDD VDD sg13_lv_pmos w=4u l=0.3u
+* Miller charge: two fifths of the pull lands on X, so EA_OUT follows GATE down
+xmx xd g2 GATE VDD sg13_lv_pmos w=200u l=0.13u ng=20
+xxw xd tripb X VDD sg13_lv_pmos w=20u l=0.13u ng=2
+xtip tripb TRIP VDD VDD sg13_lv_pmos w=2u l=0.13u
+xtin tripb TRIP VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* clamp tail: OVR switch over a x44 limiter, 88 uA nominal
-xcl nc vln VSS VSS sg13_lv_nmos w=22u l=0.13u ng=3
-xcw ct OVR nc VSS sg13_lv_nmos w=8u l=0.13u
+* hold GATE up with 50 uA while TRIP is high, so the sink's tail stops on the target
+* instead of creeping past it for as long as the comparator takes to release
+xpu pu PB VDD VDD sg13_lv_pmos w=200u l=2u ng=20
+xpw GATE tripb pu VDD sg13_lv_pmos w=10u l=0.13u
 
-* clamp pair: FB side mirrored into GATE, VREFS side to VDD
-xca VDD VREFS ct VSS sg13_lv_nmos w=14u l=0.3u ng=2
-xcb cbd FB ct VSS sg13_lv_nmos w=14u l=0.3u ng=2
-xcbd cbd cbd VDD VDD sg13_lv_pmos w=28u l=0.3u ng=3
-xcbo GATE cbd VDD VDD sg13_lv_pmos w=28u l=0.3u ng=3
+* clamp measure: the 1/200 pass copy less 2.5 uA, so only pass current above 0.5 mA counts
+xct ICL NB VSS VSS sg13_lv_nmos w=5u l=2u
+xcd ICL ICL VSS VSS sg13_lv_nmos w=2u l=0.5u
 
-* ea help while clamping: X pulled through an NMOS mirror, EA_OUT lifted a little more, so
-* EA_OUT rises instead of being dragged down through the Miller capacitor
-xcbx dxn cbd VDD VDD sg13_lv_pmos w=2.8u l=0.3u
-xdxn dxn dxn VSS VSS sg13_lv_nmos w=4u l=0.3u
-xnx X dxn VSS VSS sg13_lv_nmos w=4u l=0.3u
-xcbe EA_OUT cbd VDD VDD sg13_lv_pmos w=4u l=0.3u
+* copy the excess, x8, to a PMOS diode; live whenever the load is above 0.5 mA
+xco pd ICL VSS VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xcpd pd pd VDD VDD sg13_lv_pmos w=4u l=0.13u
+
+* clamp: while OVR is high, lift GATE by half the diode current, 70 uA at 4 mA of load,
+* fading as the pass current falls to 0.5 mA. A stronger clamp throws OUT below the trip
+* after the rising edge's overshoot, and the two fast paths then take turns.
+xcsw cs ovrb VDD VDD sg13_lv_pmos w=40u l=0.13u ng=4
+xcpo GATE pd cs VDD sg13_lv_pmos w=2u l=0.13u
+xoip ovrb OVR VDD VDD sg13_lv_pmos w=2u l=0.13u
+xoin ovrb OVR VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends sinkclamp
