@@ -16,10 +16,10 @@ ren vdd en 1k
 rt3 vdd t3 1k
 rt0 t0 0 1k
 
-* load: NMOS mirror 1:10 stepped through 0, 0.5, 1, 2, 3 and 4 mA, 100 ns edges, after the
-* start-up has settled
-iref vdd lref pwl(0 0 30u 0 30.1u 50u 34u 50u 34.1u 100u 38u 100u 38.1u 200u 42u 200u
-+ 42.1u 300u 46u 300u 46.1u 400u 50u 400u)
+* load: NMOS mirror 1:10 stepped through 0, 0.5, 1, 2, 3 and 4 mA after the start-up has
+* settled, 1 us edges so that the slow loop alone follows
+iref vdd lref pwl(0 0 40u 0 41u 50u 45u 50u 46u 100u 50u 100u 51u 200u 55u 200u
++ 56u 300u 60u 300u 61u 400u 65u 400u)
 xld lref lref 0 0 sg13_lv_nmos w=4u l=0.5u
 xlo1 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
 xlo2 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -37,15 +37,15 @@ vload out lm 0
 .control
 set num_threads=1
 save v(out) v(xdut.xcore.ea_out) i(vload)
-set wstart = ( 28.5u 32.5u 36.5u 40.5u 44.5u 48.5u )
-set wend = ( 30u 34u 38u 42u 46u 50u )
+set wstart = ( 38.5u 43.5u 48.5u 53.5u 58.5u 63.5u )
+set wend = ( 40u 45u 50u 55u 60u 65u )
 set nominal = ( 0 0.5m 1m 2m 3m 4m )
 let errmax = 0
 let eamin = 10
 
 * run plateau by plateau, and stop at the first one where OUT does not settle
-stop when time > 30u
-tran 1n 50u 0 1n
+stop when time > 40u
+tran 1n 65u 0 10n
 foreach w 1 2 3 4 5 6
   if $w > 1
     delete all

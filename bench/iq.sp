@@ -34,29 +34,29 @@ xlo10 out 0 0 0 sg13_lv_nmos w=4u l=0.5u
 .control
 set num_threads=1
 save v(out) v(vdd) v(xdut.xcore.trip) v(xdut.xcore.ovr) i(vidd) i(vib)
-tran 1n 35u 0 1n
+tran 1n 50u 0 10n
 let tend = time[length(time) - 1]
-if tend < 35u * 0.999
+if tend < 50u * 0.999
   echo "Error: iq bench, the transient stopped at $&tend s"
   quit 1
 end
 set failed = 0
 
-* average over the settled window, 25 to 35 us
+* average over the settled window, 40 to 50 us
 let idd = -1
 let ibp = -1
 let vout = -1
 let trip = -1
 let ovr = -1
 let vpp = -1
-meas tran idd avg i(vidd) from=25u to=35u > /dev/null
-meas tran ibp avg i(vib) from=25u to=35u > /dev/null
-meas tran vout avg v(out) from=25u to=35u > /dev/null
-meas tran trip max v(xdut.xcore.trip) from=25u to=35u > /dev/null
-meas tran ovr max v(xdut.xcore.ovr) from=25u to=35u > /dev/null
-meas tran vpp pp v(out) from=25u to=35u > /dev/null
+meas tran idd avg i(vidd) from=40u to=50u > /dev/null
+meas tran ibp avg i(vib) from=40u to=50u > /dev/null
+meas tran vout avg v(out) from=40u to=50u > /dev/null
+meas tran trip max v(xdut.xcore.trip) from=40u to=50u > /dev/null
+meas tran ovr max v(xdut.xcore.ovr) from=40u to=50u > /dev/null
+meas tran vpp pp v(out) from=40u to=50u > /dev/null
 if (idd = -1) or (ibp = -1) or (vout = -1) or (trip = -1) or (ovr = -1) or (vpp = -1)
-  echo "Error: iq bench, a measure over 25 to 35 us found nothing"
+  echo "Error: iq bench, a measure over 40 to 50 us found nothing"
   quit 1
 end
 

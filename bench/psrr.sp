@@ -29,8 +29,9 @@ vpe pea 0 0
 vpi piso 0 0
 vpc picl 0 0
 
-* load: NMOS mirror 1:10 from a 400 uA reference, 4 mA; the transient starts it at 25 us
-iref vdd lref dc 400u pwl(0 0 25u 0 25.1u 400u)
+* load: NMOS mirror 1:10 from a 400 uA reference, 4 mA; the transient ramps it up over 2 us
+* at 40 us
+iref vdd lref dc 400u pwl(0 0 40u 0 42u 400u)
 xld lref lref 0 0 sg13_lv_nmos w=4u l=0.5u
 xlo1 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
 xlo2 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -44,16 +45,22 @@ xlo9 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
 xlo10 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
 vload out lm 0
 
+* operating-point hints, set from the state reached after the ramp
+.param gate_set=0.8 ea_set=0.4 x_set=0.1
+.nodeset v(out)=0.8 v(xdut.xcore.vrefs)=0.6 v(xdut.xcore.ready)={vdd} v(xdut.xcore.readyb)=0
++ v(xdut.xcore.trip)=0 v(xdut.xcore.ovr)=0 v(xdut.xcore.gate)={gate_set}
++ v(xdut.xcore.ea_out)={ea_set} v(xdut.xcore.x)={x_set}
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 set failed = 0
 
 * start from a supply ramp and read the settled state at 4 mA
-save v(out) v(vdd) v(xdut.xcore.gate) v(xdut.xcore.trip) v(xdut.xcore.ovr) i(vload)
-tran 1n 35u 0 1n
+save v(out) v(vdd) v(xdut.xcore.gate) v(xdut.xcore.ea_out) v(xdut.xcore.x) v(xdut.xcore.trip) v(xdut.xcore.ovr) i(vload) i(vpo)
+tran 1n 50u 0 10n
 let tend = time[length(time) - 1]
-if tend < 35u * 0.999
+if tend < 50u * 0.999
   echo "Error: psrr bench, the transient stopped at $&tend s"
   quit 1
 end
@@ -63,13 +70,17 @@ let t_pp = -1
 let t_trip = -1
 let t_ovr = -1
 let t_load = -1
-meas tran t_out avg v(out) from=34u to=35u > /dev/null
-meas tran t_gate avg v(xdut.xcore.gate) from=34u to=35u > /dev/null
-meas tran t_pp pp v(out) from=34u to=35u > /dev/null
-meas tran t_trip max v(xdut.xcore.trip) from=34u to=35u > /dev/null
-meas tran t_ovr max v(xdut.xcore.ovr) from=34u to=35u > /dev/null
-meas tran t_load avg i(vload) from=34u to=35u > /dev/null
-if (t_out = -1) or (t_gate = -1) or (t_pp = -1) or (t_trip = -1) or (t_ovr = -1) or (t_load = -1)
+let t_ea = -1
+let t_x = -1
+meas tran t_ea avg v(xdut.xcore.ea_out) from=49u to=50u > /dev/null
+meas tran t_x avg v(xdut.xcore.x) from=49u to=50u > /dev/null
+meas tran t_out avg v(out) from=49u to=50u > /dev/null
+meas tran t_gate avg v(xdut.xcore.gate) from=49u to=50u > /dev/null
+meas tran t_pp pp v(out) from=49u to=50u > /dev/null
+meas tran t_trip max v(xdut.xcore.trip) from=49u to=50u > /dev/null
+meas tran t_ovr max v(xdut.xcore.ovr) from=49u to=50u > /dev/null
+meas tran t_load avg i(vload) from=49u to=50u > /dev/null
+if (t_out = -1) or (t_gate = -1) or (t_pp = -1) or (t_trip = -1) or (t_ovr = -1) or (t_load = -1) or (t_ea = -1) or (t_x = -1)
   echo "Error: psrr bench, the settled state after the ramp was not measured"
   quit 1
 end
@@ -79,7 +90,14 @@ if (t_pp > 5m) or (t_trip > vh) or (t_ovr > vh) or (abs(t_load - 4m) > 0.4m)
   quit 1
 end
 
-* check that the operating point is that settled state
+* check that the operating point, seeded with that state, is that state
+set gate_s = "$&t_gate"
+set ea_s = "$&t_ea"
+set x_s = "$&t_x"
+alterparam gate_set = $gate_s
+alterparam ea_set = $ea_s
+alterparam x_set = $x_s
+reset
 op
 let vout = v(out)
 let vgate = v(xdut.xcore.gate)

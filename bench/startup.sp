@@ -35,7 +35,7 @@ xlo10 out 0 0 0 sg13_lv_nmos w=4u l=0.5u
 .control
 set num_threads=1
 save v(out) v(en) v(vdd) v(xdut.xcore.trip) v(xdut.xcore.ovr)
-tran 1n 60u 0 1n
+tran 1n 60u 0 5n
 let tend = time[length(time) - 1]
 if tend < 60u * 0.999
   echo "Error: startup bench, the transient stopped at $&tend s"

@@ -164,8 +164,8 @@ proc regulator_deck {title code vdd temp loads} {
 
     # step the load reference by 1 us ramps, 10 us apart, once the no-load start-up has settled
     set points [list 0 0 10u [expr {[lindex $loads 0] / 20.0}]]
-    set windows [list {27u 30u}]
-    set time 30
+    set windows [list {37u 40u}]
+    set time 40
     foreach load [lrange $loads 1 end] {
         lappend points ${time}u [lindex $points end] [expr {$time + 1}]u [expr {$load / 20.0}]
         lappend windows [list [expr {$time + 8}]u [expr {$time + 10}]u]

@@ -17,7 +17,7 @@ xrc a x VSS rhigh w=0.5u l=12.5u b=0 m=1
 
 * lead: 1.2 pF from INN pulls the mirror diode down with the slope of FC, so x starts to
 * rise before the crossing. At 24 mV/ns this is about 29 uA into a, and it trips the
-* comparator about 1.5 ns earlier than the pair alone would; on slow ramps it does nothing.
+* comparator about 1.2 ns earlier than the pair alone would; on slow ramps it does nothing.
 * It loads FC, which the divider's FC capacitor counts.
 xca INN a cap_cmim w=28u l=28u
 

@@ -40,7 +40,7 @@ xrb rb rb VSS VSS sg13_lv_nmos w=1u l=4u
 * within about 7 mV of balance, where the replica's offset would otherwise leak into the no-load
 * crossing. Once X rails, the replica takes the whole tail and the boost runs up to about 1.7 uA.
 
-* rectifier, FB high
+* rectifier, FB low
 xpa copya ra VSS VSS sg13_lv_nmos w=1u l=4u
 xqa copya copya VDD VDD sg13_lv_pmos w=2u l=4u
 xsa hi rb VSS VSS sg13_lv_nmos w=1u l=4u
@@ -48,7 +48,7 @@ xca hi copya VDD VDD sg13_lv_pmos w=2.5u l=4u
 xda hi hi VDD VDD sg13_lv_pmos w=1u l=2u
 xoa TAIL hi VDD VDD sg13_lv_pmos w=4u l=2u
 
-* rectifier, FB low
+* rectifier, FB high
 xpb copyb rb VSS VSS sg13_lv_nmos w=1u l=4u
 xqb copyb copyb VDD VDD sg13_lv_pmos w=2u l=4u
 xsb lo ra VSS VSS sg13_lv_nmos w=1u l=4u

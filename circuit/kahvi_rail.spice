@@ -36,4 +36,5 @@ cwfo FO VSS 20f
 cwtrip TRIP VSS 20f
 cwovr OVR VSS 20f
 cwrdy READY VSS 20f
+cwenb ENB VSS 10f
 .ends kahvi_rail_loop

@@ -1,53 +1,144 @@
 Design review
 =============
 
-The plan was reviewed twice by reading it against the requirements. The first review found
-seven faults in the plan (R1 to R7); doc/review.md gives the run that covers each and its figure
-now. The second review worked five cases through the plan. Each case below held for the plan as
-written; the table gives the fix that was made or the reason there is none yet, and the run that
-covers it. Figures are from schematic runs at the typical corner.
+The plan was reviewed three times by reading it against the requirements. The first review found
+seven faults in the first plan (R1 to R7). The project's own review of the first cut worked five
+cases through it (C1 to C5). The second review read the first cut as netlists and waveforms and
+found R8 to R12, and an independent reading of the corrected plan found R13 to R17. The table
+gives, for each, the failing case, its severity, the fix or the reason for none, and the run that
+covers it with its figure now.
+
+Figures are from schematic runs at the typical corner, each started by the 10 us supply ramp where
+the bench is a transient of the whole regulator: the step bench as ``signoff sim`` printed it, and
+the other benches as plain ngspice runs of the committed decks with the kit's models at that
+corner. The cmp, cmpo and softstart benches were also run at slow_cold and fast_hot; their figures
+are in the design notes. The figures of the full ``signoff run`` are in the README.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 10 40 22
+   :widths: 24 8 40 28
 
    * - Failing case
      - Severity
      - Fix, or the reason for none
-     - Test or run
-   * - 1. A sink sized by charge for the 0 to 4 mA step overdrives GATE on a 0 to 1 mA step,
-       so OUT overshoots past the clamp and the two retrigger until the ea catches up.
+     - Run and figure now
+   * - R1. The no-load output pole was taken from gm, not from the output conductance, so a
+       fixed ea could not serve both no load and 4 mA.
      - High
-     - The charge-metered sink was replaced by a pair (FB against VREFS) enabled by TRIP. The
-       case still holds: a 0 to 1 mA step in 10 ns at typical (the step deck with a 100 uA
-       reference) dips 194 mV and is followed by 15 TRIP and 32 clamp pulses, and OUT does not
-       settle within 1 us. The 0 to 1, 2 to 4 and 4 to 2 mA edges are not yet in the step bench;
-       open and on the pending list.
-     - One plain ngspice run of the step deck at 0 to 1 mA, typical
-   * - 2. Neither the load-tracked tail nor a drag on EA_OUT moves the Miller capacitor's
-       charge within 100 ns; after release the second stage returns EA_OUT to its old value.
+     - The ea's tail tracks the load through a 1/2000 pass copy, and its second stage through a
+       1/100 copy, now low-passed (about 120 ns).
+     - loop bench, margins and crossings at 0, 0.5 and 4 mA: no value at any corner in the full
+       run (the ramp transient stops with timestep too small while the load ramps up).
+   * - R2. PSRR at 1 MHz was unbudgeted.
      - High
-     - The sink now lifts X, the first-stage output, while it pulls GATE, and the clamp pulls X
-       and lifts EA_OUT a little more, so the Miller charge moves in the inverting sense. With
-       the present comparator the fast path still cycles and OUT does not settle; open.
-     - step bench: settle_ns, ea_settle_rise_ns, ea_settle_fall_ns
-   * - 3. Filtering the follower's whole current source delays its load-tracked bias by
-       1.6 us, so the GATE pole stays low for the whole settling window.
+     - The follower's current source has its gate held to VSS above 100 kHz by an RC, so GATE
+       tracks VDD. The row is still missed (R10).
+     - psrr bench: no value at any corner in the full run (not idle at 4 mA after the ramp).
+   * - R3. The follower's Vsg at 4 mA, not at 5 uA, sets the headroom at slow_cold.
      - Medium
-     - The load-tracked part of the follower current comes unfiltered from a 1/200 diode copy
-       of the pass device on GATE; only the fixed 4 uA source keeps its 100 kHz filter. PSRR is
-       still short of its row (listed).
-     - loop bench (margins at 0.5 and 4 mA), psrr bench
-   * - 4. Drawing cmp, sinkclamp, pass and div as four cells leaves the FC, FO, TRIP, GATE
-       and SENSE wires between them undrawn and unextracted.
+     - The follower is 200/1 um, sized at its 4 mA current.
+     - dc bench, ea_out_min_v: 0.408 V at typical with the deck's earlier 100 ns edges; no
+       value in the full run (timestep too small during the load ramps).
+   * - R4. A fixed sink with no landing point throws OUT past the clamp.
      - High
-     - Not built yet: the core is to be drawn as one cell placing and wiring the four blocks,
-       and its extracted netlist used for the undershoot and overshoot rows. On the pending list.
-     - Not run yet (pending list)
-   * - 5. The 6.4 kOhm divider delays the ramp at FC by about 0.6 ns with 100 fF of input
-       gates, which the fast-path budget leaves out.
+     - The sink pulls GATE toward a replica target for 4 mA and fades on it; the clamp lifts
+       GATE in proportion to pass current above 0.5 mA. The landing still overshoots, and the
+       two fast paths take turns after the rising edge. Open.
+     - step bench: 38 TRIP and 101 clamp pulses after the rising edge, none and one after the
+       falling edge.
+   * - R5. Settling is limited by the ea's slew.
+     - High
+     - The sink lifts X with two fifths of its pull, so the Miller charge moves with GATE. It
+       is not enough, and the clamp moves no Miller charge (a drag at no load restarted the
+       R8 cycle). Open.
+     - step bench: settle_ns 982, ea_settle_rise_ns 981, ea_settle_fall_ns 955.
+   * - R6. The comparator's speed and the trip depth's spread were not funded.
+     - High
+     - The comparator runs on 18.6 uA with a lead from FC onto its mirror diode. The trip depth
+       is 66 mV. Mismatch of the new comparator and the step at codes 0 and 15 at slow_cold were
+       not run in this round.
+     - cmp bench: cmp_delay_ns 0.88, cmp_trip_mv 66.4, cmp_hyst_mv 3.1.
+   * - R7. Start-up and re-enable were run by the fast path.
+     - High
+     - Soft start with a ready detector that holds TRIP and OVR low until VREFS is at 97 % of
+       VREF. Start-up is still not met (R8, R17).
+     - startup bench: stops with OUT at 0.906 V at the end of the re-enable phase.
+   * - C1. A sink sized by charge for the 0 to 4 mA step overdrives GATE on a 0 to 1 mA step.
+     - High
+     - The target sink lands at the 4 mA level on any step, so a 0 to 1 mA step still
+       overshoots. The 0 to 1, 2 to 4 and 4 to 2 mA edges are not in the step bench yet.
+     - Not run in this round (pending list).
+   * - C2. Neither the load-tracked tail nor a drag on EA_OUT moves the Miller charge within
+       100 ns.
+     - High
+     - As R5.
+     - step bench, as R5.
+   * - C3. Filtering the follower's whole current source delays its load-tracked bias.
      - Medium
-     - Speed-up capacitors of cap_cmim from OUT to FC and FO, sized to the tap ratios with
-       50 fF of gates allowed for. In the step run FC follows 0.7976 x OUT within a few mV
-       through the ramp. The comparator bench drives FC through the loaded divider.
-     - step bench; cmp bench
+     - The follower's load-tracked part is now low-passed too (about 120 ns, not 1.6 us),
+       because unfiltered it pulled GATE back after every sink action.
+     - loop bench margins at 0.5 and 4 mA: no value in the full run.
+   * - C4. Drawing four separate cells leaves the nets between them unextracted.
+     - High
+     - Not built: the core is not drawn yet.
+     - Not run (pending list).
+   * - C5. The divider delays the ramp at FC.
+     - Medium
+     - Speed-up capacitors from OUT to FC (4.5 pF) and FO (1.72 pF), with the comparators'
+       leads as their bottom plates.
+     - cmp bench drives FC through the loaded divider: trip depth 66.4 mV on OUT.
+   * - R8. The regulator has two states and start-up picks the cycling one.
+     - High
+     - Every transient bench starts from the supply ramp and checks the idle state first. From
+       the ramp at typical the regulator now reaches regulation at about 30 us: OUT follows the
+       supply to 1.2 V while the ea has no headroom, comes down as the ea slews, and one TRIP
+       near 23 us is followed by a slow return. Three attempts at a clean start-up are in the
+       design notes. Open.
+     - step bench idle check: 0.37 mV peak to peak over 39 to 40 us; startup bench as R7.
+   * - R9. The fast path acts 4 ns late and then does not let go.
+     - High
+     - Faster comparator with a lead; target sink. One TRIP pulse a rising edge is not reached.
+     - cmp bench 0.88 ns; step bench as R4.
+   * - R10. PSRR is negative.
+     - High
+     - The ea's second-stage load is a current source whose gate is held to VSS above 100 kHz.
+       The pass L was not changed. Open.
+     - psrr bench, which prints pass_gm_ms, pass_gds_ms, gate_track_1mhz,
+       gate_track_deg_1mhz and zout_1mhz_ohm beside the row: no value in the full run.
+   * - R11. Benches without a figure at slow_cold, and figures from an unreachable state.
+     - High
+     - Every transient bench starts from the ramp and checks OUT within 5 mV and TRIP and OVR
+       low over 1 us before its event; loop and psrr compare their operating point with that
+       state within 5 mV at OUT and GATE.
+     - Every bench at every corner: the README and the pending list give each figure or the
+       bench's own error message.
+   * - R12. Pending reasons gave causes that the runs contradict.
+     - Medium
+     - The pending reasons and the README now quote the ramp-started runs and what their
+       waveforms show.
+     - The pending list, read against this round's runs.
+   * - R13. A dead-zone slew booster breaks the no-load margin.
+     - High
+     - The ea's boost is an adaptively biased replica pair whose gain follows the load-tracked
+       tail; at no load it adds about 30 nA for a 50 mV error. A 20 uA, 50 ns load pulse at no
+       load returns without any TRIP or OVR pulse.
+     - pulse bench: dip_mv 27.8, back_ns 1485, trip_pulses 0, ovr_pulses 0.
+   * - R14. The fast-path window was taken from the nominal trip.
+     - High
+     - The comparator's trip depth is 66 to 73 mV over the corners (not the 63 mV 3 sigma
+       budget with offsets added). The step at codes 0 and 15 at slow_cold was not run.
+     - cmp bench at three corners; ``make step-codes`` not run in this round.
+   * - R15. A capacitive boost from a dark rest gives almost nothing.
+     - High
+     - The comparators' leads couple onto the mirror diode, which carries current. The
+       overshoot comparator and the clamp are biased from the pass copy.
+     - cmpo bench: 1.05 ns at 4 mA bias, 1.5 uA at no load; iq bench 50.7 uA.
+   * - R16. Over-tracking GATE for PSRR has no lever.
+     - High
+     - As R10; the psrr bench prints gm, gds, k and Z_out beside the row.
+     - psrr bench: no value in the full run.
+   * - R17. The soft start is run by the fast path again.
+     - High
+     - The ready detector holds TRIP and OVR low and ends the ea's start-up boost. The ea still
+       cannot take the start-up (R8). Open.
+     - startup bench: stops before its pulse counts at every corner.

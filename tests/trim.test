@@ -284,7 +284,7 @@ test deck-windows "every window ends inside the run" -body {
         }
     }
     list $stop [llength [lsearch -all -regexp $lines {^\.meas }]] $late
-} -result {60 20 {}}
+} -result {80 20 {}}
 unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
 
 # fail on any failed or skipped test

@@ -7,30 +7,32 @@ fast-transient design (*Output-capacitorless LDO with a high-slew-rate static co
 slow, accurate error-amplifier loop sets the DC output, and a comparator-driven fast path acts
 only on large load steps.
 
-This is a first cut on transistors. It is not signed off: the regulator holds 0.8 V at typical
-with small-signal margins met, but its fast path is too slow and cycles after load steps, so most
-rows of the specification are still missed. Every open row is listed in `signoff/pending`.
+This is the second transistor cut. It is not signed off. From a 10 us supply ramp it reaches
+regulation at typical and holds the 0 to 4 mA step within 105 mV (function_tt, met), but after a
+load step its sink and clamp take turns for the whole microsecond, the 4 to 0.5 mA edge is not
+held, and the start-up overshoots the supply ramp. Every open row is listed in `signoff/pending`.
 
 ## Block diagram
 
 ```
- VREF ──► softstart ──► VREFS ───────┬───────────────┬─────────────────┐
-          (200 kOhm, 10 pF; EN low   │               │                 │
-           resets it)                ▼               ▼                 ▼
- FB ───────────────────────────► ea (two-stage    cmp (FC < VREFS)  cmp (FO > VREFS)
-                                   Miller, tail        │ TRIP            │ OVR
-                                   and second stage    ▼                 ▼
-                                   load-tracked)    sinkclamp: while TRIP, pull GATE down
-                                      │ EA_OUT, X      and lift X; while OVR, lift GATE,
-                                      ▼                pull X and lift EA_OUT
-                               sf (PMOS follower) ──► GATE
-                                                      │
- VDD ────────────────────────────────────────────► pass (4000/0.13 PMOS; 1/2000 copy to the
-                                                      │  ea tail, 1/100 to EA_OUT, 1/200 diode
-                                                      │  on GATE)
-                                                     OUT ──► 0.8 V, 0-4 mA; cout 40 pF
-                                                      │
-                            div (rppd, 84 units; TRIM3..0 short 8/4/2/1 units) ──► FC, FB, FO
+ VREF ──► softstart ──► VREFS ─────────┬────────────────┬───────────────────┐
+          (200 kOhm, 10 pF; EN low     │                │                   │
+           resets it; READY at 97 %    ▼                ▼                   ▼
+           of VREF)          ea (two-stage Miller,   cmp (FC < VREFS,     cmpo (FO > VREFS,
+                               tail and second        lead from FC)        lead from FO, biased
+ FB ─────────────────────────► stage load-tracked,       │ TRIP            from a pass copy)
+                               bounded boost)            ▼                    │ OVR
+                                  │ EA_OUT, X         sinkclamp: while TRIP,  ▼
+                                  ▼                   pull GATE toward a    while OVR, lift GATE
+                           sf (PMOS follower) ──► GATE  4 mA replica target  by the pass current
+                                                  │    and lift X            above 0.5 mA
+ VDD ─────────────────────────────────────────► pass (4000/0.13 PMOS; copies: 1/2000 to the
+                                                  │   ea tail, 1/100 to EA_OUT and 1/200 to
+                                                  │   GATE through 120 ns, 1/200 to cmpo and
+                                                  │   to the clamp)
+                                                 OUT ──► 0.8 V, 0-4 mA; cout 40 pF
+                                                  │
+                    div (rppd, 84 units; TRIM3..0 short 8/4/2/1 units) ──► FC, FB, FO
  IBIAS, EN ──► bias (NB, PB rails; EN low: NB to VSS, PB to VDD)
 ```
 
@@ -47,23 +49,25 @@ rows of the specification are still missed. Every open row is listed in `signoff
 
 ## Results
 
-Figures from one full run of `signoff run signoff/kahvi-rail.toml` on the schematic netlists
-(no layout is extracted yet), typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and
-fast_hot (ff, 1.32 V, 85 C), with five fixed-seed mismatch samples where the row asks for them.
-"No value" means the bench stopped with an error at that corner, which counts as a failure.
+Figures from one full run of `signoff run signoff/kahvi-rail.toml` on the schematic netlists (no
+layout is extracted yet) at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot
+(ff, 1.32 V, 85 C), with five fixed-seed mismatch samples where the row asks for them (eight for
+trim). Every transient bench starts from a 10 us supply ramp and checks that OUT is idle before
+its event. "No value" means the bench stopped with an error, which counts as a failure; the
+reasons, read from the run logs and waveforms, are in `signoff/pending`.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| undershoot | at most 120 mV | 327 mV; no value at slow_cold | fast_hot | schematic | missed |
-| overshoot | at most 80 mV | 474 mV; no value at slow_cold | fast_hot | schematic | missed |
-| settle | at most 150 ns | 990 ns; no value at slow_cold | fast_hot | schematic | missed |
-| pm_noload | at least 45 deg | 62.9 deg at typical; no value at slow_cold, fast_hot | typical | schematic | missed at two corners |
-| pm_4ma | at least 45 deg | 87.9 deg at typical; no value at slow_cold, fast_hot | typical | schematic | missed at two corners |
-| psrr | at least 18 dB | -13.2 dB | slow_cold | schematic | missed |
-| iq | at most 60 uA | no value | typical | schematic | missed |
-| trim | at most 1.0 % | no value | all | schematic | missed |
+| function_tt | at most 120 mV | 105.5 mV | typical | schematic | met |
+| iq | at most 60 uA | 50.7 uA | typical | schematic | met |
+| undershoot | at most 120 mV | 655 mV; typical 95-105 mV; no value in two typical samples and at fast_hot | slow_cold | schematic | missed |
+| overshoot | at most 80 mV | 388 mV; no value at fast_hot | typical | schematic | missed |
+| settle | at most 150 ns | 987 ns; no value at fast_hot | typical | schematic | missed |
+| pm_noload | at least 45 deg | no value | all | schematic | missed |
+| pm_4ma | at least 45 deg | no value | all | schematic | missed |
+| psrr | at least 18 dB | no value | all | schematic | missed |
+| trim | at most 1.0 % | no value (runs capped at 6 minutes) | all | schematic | missed |
 | untrimmed (stretch) | reported | no value | all | schematic | printed only |
-| function_tt | at most 120 mV | 261.8 mV | typical | schematic | missed |
 | function | at most 3.0 % | no value | all | schematic | missed |
 | startup_settle | at most 20 us | no value | all | schematic | missed |
 | startup_overshoot | at most 80 mV | no value | all | schematic | missed |
@@ -73,9 +77,17 @@ fast_hot (ff, 1.32 V, 85 C), with five fixed-seed mismatch samples where the row
 | trim_stretch | at most 0.5 % | no value | | schematic | printed only |
 | model_agreement_mv (goal) | at most 15 mV | model not built | typical | model | open |
 
-At fast_hot the loop deck printed 79.6 deg at 4 mA, but signoff voids that run because its
-no-load part failed. At typical the loop bench also gives 72.1 deg at 0.5 mA, with crossings of 45.7 kHz (no load),
-327 kHz (0.5 mA) and 995 kHz (4 mA); the psrr bench gives a GATE/VDD tracking of 0.91 at 1 MHz.
+The planted fault `lead_to_vss` (the trip comparator's lead capacitor returned to VSS) is caught:
+function_tt fails with it. The fault `swapped_ea_inputs` cannot be judged while pm_4ma has no value.
+
+Block benches, run as plain ngspice decks at typical (`signoff sim` runs them one at a time):
+
+| Bench | Figures |
+|---|---|
+| cmp | 0.88 ns from FC crossing VREFS to TRIP, OUT 66.4 mV low at the trip, 18.6 uA |
+| cmpo | 1.05 ns at 4 mA bias, OUT 49.9 mV high at OVR, 1.5 uA at no load |
+| pulse | 20 uA for 50 ns at no load: 27.8 mV dip, back within 1 % in 1485 ns, no TRIP or OVR |
+| softstart | READY at 97.4 % of VREF, 4.0 us after EN; reset in 1.1 ns; 0.44 uA |
 
 ## Use
 
@@ -101,8 +113,8 @@ step-codes` runs the step at trim codes 0 and 15 at slow_cold and writes `doc/st
 | Path | Contents |
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a block; `kahvi_rail.spice` only wires them |
-| `bench/` | ngspice decks step, loop, psrr, iq, dc, startup, cmp, and the trim bench in Tcl |
+| `bench/` | ngspice decks of the whole regulator (step, loop, psrr, iq, dc, startup, pulse), block decks (cmp, cmpo, ea, softstart), and the trim bench in Tcl |
 | `trim/` | `pick_code.tcl`, the divider-ratio table and its generator |
 | `tests/` | tcltest cases of the trim procedure, case files, and the planted fault |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design notes, the review tables |
+| `doc/` | design notes and the design review table |

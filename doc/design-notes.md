@@ -1,9 +1,11 @@
 # Design notes
 
 Each entry is a design failure met in simulation, with its cause and the fix that replaced it.
-Figures are from schematic runs at the typical corner unless an entry says otherwise. Entries
-outside the comparator's section were run as plain ngspice decks of the whole regulator with a
-stand-in comparator kept outside the repository (its delay is said where it matters).
+Figures are from schematic runs at the typical corner unless an entry says otherwise. The first
+cut's entries outside the comparator's section were run as plain ngspice decks of the whole
+regulator with a stand-in comparator kept outside the repository (its delay is said where it
+matters). Second-round entries say how they were run where they differ from a step run started
+by the 10 us supply ramp with the transistor comparators.
 
 ## Loop and error amplifier
 
@@ -36,6 +38,29 @@ was tried, to keep the second-stage copy from fighting the clamp. At no load the
 sat at 0.82 V in a slow oscillation with the overshoot comparator toggling. Cause: the filter put
 a lag into the balance of the two stages. It was removed; the clamp's own help for the ea
 (below) replaced it.
+
+### Second round
+
+**Fixed-bias slew booster.** A replica pair on its own 50 nA tail with a x40 rectifier, bounded
+at 1.6 uA, gave a relaxation cycle at no load (OUT 0.45 to 1.18 V, about 4 us) in the slow-loop
+bench. The no-load loop has only 14.8 dB of gain margin, with a right-half-plane Miller zero near
+220 kHz, so any large-signal gain above about five sustains a cycle (design review R13). Fix: the
+replica shares the main tail (one sixth of it) and its rectifiers return 4 (I1 - 1.25 I2), so the
+boost follows the load-tracked tail and is zero within about 7 mV of balance. At no load it adds
+about 30 nA for a 50 mV error, 0.34 uA at 4 mA.
+
+**Boost unbounded once X rails.** With the main pair's output in triode the replica takes the whole
+tail, and a x8 variant ran to 11.6 uA and rang through start-up. The x4 version is kept; the
+bound that does not depend on the X side conducting is open.
+
+**Start-up boost switched at READY.** 0.25 uA into the tail while BOOST is high made the soft start
+ring at no load; 5 uA into EA_OUT beside it was the best of the variants (landed at 26.9 us, peak
+1.01 V in the slow-loop bench). Anything switched at READY disturbs a no-load loop that cannot
+absorb it. Open, with the start-up below.
+
+**Filtered second-stage load did nothing for PSRR.** The load xm6 now has its gate held to VSS
+above 100 kHz, but it carries 0.25 uA against the 40 uA of xm5 at 4 mA, so EA_OUT's tracking of
+VDD moved from 0.778 to 0.779. The only current near xm5's is the pass block's 1/100 copy.
 
 ## Sink and clamp
 
@@ -105,42 +130,80 @@ A 1 TOhm shunt on every node (rshunt in the [spice] options) let the step deck s
 slow_cold in one sample of five, but the loop deck then lost its operating point at typical, the
 only corner where both margin rows were met. The shunt was removed; the failure is open.
 
+### Second round
+
+The sink now pulls GATE toward a target instead of by a fixed amount: a 1/2000 replica of the pass
+device at 2 uA sets node r where GATE carries 4 mA, and a 300 um PMOS from GATE, gated one
+replica Vsg below r and switched to VSS by TRIP, passes 4.5 mA (with its X share) while GATE sits
+at its no-load level and fades as GATE nears r. The clamp lifts GATE in proportion to the pass
+current above 0.5 mA, measured by a 1/200 pass copy.
+
+**Sink gate coupled to GATE.** In a step run started from the operating point, with a stand-in
+comparator of about 0.45 ns kept outside the repository, and the target node g2 held by 0.49 pF,
+the sink's own 0.4 pF of gate-source capacitance dragged g2 down with GATE, and GATE ran on to
+0.69 V (about 10 mA) within 1 ns. Fix: 5 pF on g2.
+
+**Sink creeping past its target.** With 30 to 50 uA still flowing on target, GATE kept falling
+for the 3 ns that TRIP stays high and reached 0.757 V, near 5 mA, so OUT overshot to 0.93 V and
+OVR fired. A 50 uA pull-up on GATE while TRIP is high raised that minimum only to 0.763 V; it is
+kept, but the landing still overshoots the 4 mA load. In a stand-in run with the target at the
+2 mA level, OUT recovered only to 0.787 V and drooped back to the trip within 10 ns.
+
+**Sense copies pulled GATE back.** In the same stand-in runs, the second-stage copy (1/100) and
+the follower's bias copy (1/200) followed GATE at once: after the sink let go, 40 uA more into EA_OUT and 20 uA more into
+GATE lifted GATE back within 5 ns and the sink fired again. Fix: both copies see GATE through a
+low-pass of about 120 ns; the tail copy stays unfiltered.
+
+**Clamp too strong after the rising edge.** With the clamp at seven times its measure (1 mA at
+4 mA of load), the overshoot that follows the rising edge drove GATE to its 0.5 mA level while
+the load was still 4 mA, OUT fell to 0.56 V and the two fast paths took turns (190 mV dips). At
+twice its measure the dips were 150 mV. Fix, for now: half its measure (70 uA at 4 mA), which
+gives a 105 mV worst dip. The falling edge is then not held (below).
+
+**Miller charge moved at no load.** Pulling X down and lifting EA_OUT in proportion to the clamp
+current, and pulling EA_OUT down beside the sink's X lift, both moved the ea away from its no-load
+state when the fast path fired during start-up. The regulator then fell back into the R8 cycle
+(OUT 0.75 to 1.10 V, a period near 4.5 us). During start-up the pass is in triode with OUT near
+VDD, so the pass copies read far more than the load. Both drags were removed; only the sink's X
+share (two fifths of its pull, taken from GATE's own charge) remains.
+
+**Open: the falling edge.** Without a drag on the ea, OVR cannot hold GATE against the follower,
+which pulls GATE down to EA_OUT plus its Vsg while EA_OUT is still at its 4 mA level. After the
+4 to 0.5 mA edge OUT rises to 1.19 V and stays there while the ea slews (about 0.1 V/us at
+0.5 mA). The charge to move is about 3 pC into the 10 pF Miller capacitor, more than GATE's own
+2 pC, so it must come from the supply, and it must not flow at no load.
+
 ## Comparator
 
-The comparator `cmp` sets TRIP while FC is below VREFS. It has two stages. The first is an NMOS pair
-(24 um / 1 um, six fingers each) on a 6 uA tail whose node is held by 0.49 pF of cap_cmim, with a
-PMOS mirror load. Because the tail node is held, a fast edge on INN changes only the FC-side current,
-and the INP side, the mirror and node a stay put. A 68 kOhm rhigh resistor ties x to a, so x stays
-linear near the trip with a gain of about 3 from INN to x - a. The second stage compares x with a on
-a second held tail (3 uA, 0.49 pF). Its output u falls once x passes a, and three inverters drive
-TRIP. During the decision the second pair draws several times its bias from the held tail, and once
-u reaches the rail the pair is starved back to the mirror current. A 0.2 uA pull-up on x, switched
-on while TRIP is high, gives the hysteresis. A weak detector holds u high, and so TRIP low, while NB
-is at VSS.
+The comparator `cmp` sets TRIP while FC is below VREFS. Its first stage is an NMOS pair
+(24 um / 1 um, six fingers each) on a 9 uA tail, with a short PMOS mirror (2 um / 0.5 um) and a
+34 kOhm rhigh resistor from x to a, so x stays linear near the trip with a gain of about 3. A
+1.2 pF cap_cmim from INN (FC) to the mirror diode a is the lead: while FC falls it pulls current out
+of a, the mirror lifts x, and the decision starts before the crossing. On a slow ramp it carries no
+current and the threshold is the pair's. The second stage (2 um / 0.5 um pair and mirror, no
+cascode, 9 uA held tail) compares x with a, and three gates, one of them a NAND with READY, drive
+TRIP. A 0.2 uA pull-up on x while TRIP is high gives the hysteresis, and a weak detector holds TRIP
+low while NB is at VSS.
 
-The figures below are from `bench/cmp.sp` on the schematic, with the divider at code 8, VREFS
-behind 200 kOhm and 10 pF, a 30 mV/ns ramp on OUT (24 mV/ns at FC) and 120 fF on TRIP.
+The figures below are from `bench/cmp.sp` on the schematic (plain ngspice runs of the deck at each
+corner), with the divider at code 8, VREFS behind 200 kOhm and 10 pF, a 30 mV/ns ramp on OUT
+(24 mV/ns at FC) and 200 fF on TRIP.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| cmp_delay_ns, FC crossing VREFS to TRIP at VDD/2 | 3.66 | 3.93 | 3.97 |
-| cmp_trip_mv, OUT below 0.8 V at the trip | 158.9 | 167.2 | 168.2 |
-| cmp_iq_ua, idle current from VDD | 9.58 | 8.26 | 10.68 |
-| cmp_hyst_mv, hysteresis at FC, slow ramps | 4.32 | 4.50 | 4.18 |
+| cmp_delay_ns, FC crossing VREFS to TRIP at VDD/2 | 0.88 | 1.10 | 0.93 |
+| cmp_trip_mv, OUT below 0.8 V at the trip | 66.4 | 72.9 | 67.9 |
+| cmp_iq_ua, idle current from VDD | 18.6 | 15.1 | 21.1 |
+| cmp_hyst_mv, hysteresis at FC, slow ramps | 3.1 | 2.6 | 3.5 |
+| cmp_vos_mv, slow-ramp threshold against VREFS | 0.4 | 1.4 | -5.3 |
 
-The trip threshold on the slow ramp lies 3.5 mV (typical), 2.4 mV (slow_cold) and 8.5 mV
-(fast_hot) below VREFS, so the comparator trips late by that much. Over 32 fixed-seed mismatch
-samples at typical (mos_tt_mismatch, seeds 1 to 32) its standard deviation was 1.9 mV. After EN the
-held tail nodes take about 150 ns (typical) to 200 ns (slow_cold) to settle, and TRIP stays low
-throughout. Meanwhile the charge of the INP device's gate pulls VREFS down by about 0.7 mV, which
-the soft-start resistor restores. INN carries about 66 fF of gate capacitance at rest, a little
-more than the 50 fF allowed for in the divider's speed-up capacitors.
+The trip depth is the figure that counts: OUT is 66 to 73 mV low when TRIP crosses VDD/2, about
+0.5 ns after OUT crosses the 50 mV trip level. The delay measured from FC's crossing reads longer
+than that because the lead loads FC. The divider's OUT-to-FC capacitor was raised from 1.0 pF to
+4.5 pF, so FC follows OUT flat again with the lead as its bottom plate. The first cut's comparator
+(3.7 ns, 159 mV) is described by the list below.
 
-The delay misses the 0.45 ns budget of the fast path by a factor of eight, and the trip depth
-exceeds the specification's 120 mV undershoot limit on its own. This block cannot yet hold the load
-step. See the open items below.
-
-### Failures met during the design
+### Failures met during the first cut
 
 - A plain mirror-load stage followed by a PMOS common-source stage tripped 6.9 ns after the
   crossing. At rest FC sits 38 mV above VREFS, so the FC-side input device is in triode and x carries
@@ -177,14 +240,103 @@ step. See the open items below.
   pull-up gated by the decision stage's output, were tried on the same structure. The capacitor
   added load and slowed the trip. The pull-up latched the comparator high at the operating point.
 
+### Failures met in the second round
+
+- The first cut's structure with its current raised to 18.6 uA, READY gating and a driver for
+  200 fF still took 2.59 ns (127 mV trip depth). Node x had to travel 110 mV from its rest to a,
+  and u slewed on 6 uA through 2 um / 1 um mirrors and a cascode. Shorter mirrors and a smaller
+  second stage on 9 uA brought it to 1.05 ns, and the lead onto a to 0.73 ns.
+- A resistor-loaded preamplifier chain on 18 uA took 5.6 ns: each stage's output node carried about
+  20 fF of the next pair's gates, so each lagged about 1 ns. A current-mode stage into a
+  self-biased inverter reached 0.54 ns at typical, but its rest point depended on a second
+  inverter's threshold that moved with the corner, so TRIP sat high at fast_hot. Both were dropped.
+- Tying the first pair's held tail node to INN instead of VSS, so that a falling FC would raise the
+  INP device's current, slowed the comparator to 3.4 ns. The pair's common source is a
+  low-impedance node on this time scale and moved only 70 mV in 10 ns.
+- A high-threshold first inverter (wide PMOS, long NMOS), meant to cut u's swing, loaded u and
+  added 0.05 to 0.15 ns.
+- The lead at first loaded FC with 1.2 pF against the divider's 1.0 pF from OUT, so FC followed OUT
+  at 41 % on the ramp. The OUT-to-FC capacitor was raised to 4.5 pF, and the trip depth fell from
+  75 to 66 mV.
+
 ### Open items
 
-- Delay. Every variant tried lay between 2.4 ns and 4 ns at about 10 uA. The first stage needs a gain
-  of about 3 for the second pair's offset, and with x at 10 to 20 fF that costs about 0.8 ns of lag.
-  The second stage then sees x - a rise at only about 75 mV/ns and needs about 1.5 ns to swing u.
-  Raising the comparator's current to 25 uA gave 1.4 ns in an earlier variant, whose offset was not
-  checked. A faster comparator needs either a larger share of the quiescent budget or a first stage
-  whose gain-bandwidth does not carry the offset-sized devices on its output node.
-- The late trip of 8.5 mV at fast_hot comes from the high tail node of the second stage at 1.32 V:
-  u cannot fall far below the first inverter's threshold.
-- At slow_cold the second tail node sits at 73 mV, so its NB mirror runs in triode.
+- The plan's budget for the comparator with the sink's turn-on is 0.8 ns at every corner. The
+  delay from FC's crossing is 0.88 ns at typical and 1.10 ns at slow_cold, and the sink adds about
+  0.3 ns. The lead makes the trip depth, not this delay, the figure to watch.
+- The slow-ramp threshold lies 5.3 mV late at fast_hot, as in the first cut; the cause was not
+  traced in this round.
+- Mismatch was not run on this version of the comparator.
+
+## Overshoot comparator
+
+The overshoot comparator `cmpo` sets OVR while FO is above VREFS. It is biased from a 1/200 copy
+of the pass current (IPASS, 20 uA at 4 mA) plus 0.75 uA from NB, since an overshoot only follows a
+high load. VREFS sits on the mirror's diode side and FO on the output side, so a 0.6 pF lead from
+FO onto the diode node helps the rising edge, as the lead does in `cmp`. The divider's OUT-to-FO
+capacitor is 1.72 pF with the lead as its bottom plate. Figures are from `bench/cmpo.sp` with
+IPASS at 20 uA, FO rising 20 mV/ns and 200 fF on OVR.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| cmpo_delay_ns, FO crossing VREFS to OVR at VDD/2 | 1.05 | 1.82 | 1.07 |
+| cmpo_trip_mv, OUT above 0.8 V at OVR | 49.9 | 71.1 | 50.1 |
+| cmpo_iq_noload_ua | 1.51 | 1.13 | 2.18 |
+| cmpo_iq_4ma_ua, IPASS included | 58.9 | 47.6 | 62.3 |
+| cmpo_hyst_mv | 3.1 | 1.9 | 3.6 |
+| cmpo_vos_mv | 0.2 | 0.3 | 5.9 |
+
+- The first version (the first cut's comparator on IPASS) took 1.92 ns at typical and failed its
+  NB check at slow_cold.
+- With FO on the diode side, a lead onto a pushes the wrong way, and a capacitor from FO onto x
+  loads x so that it can only follow FO one to one (2.9 ns). Swapping the inputs put the lead on
+  the diode node in the helping direction.
+- A held second-stage tail sat at the level x set at rest, 70 to 120 mV above a, and starved the
+  new input device after the swap (3.5 ns). The tail node is left free.
+- The 68 kOhm x-to-a resistor set a 0.8 to 1.5 ns lag at x; 16 kOhm brought the delay from 1.35 to
+  1.05 ns.
+- The remaining delay is u slewing about 0.6 V on the second stage's current, and about 0.2 ns in
+  the output gates. At slow_cold the first inverter switches only once u is near 0.25 V. The plan's
+  0.8 ns is not met; mismatch was not run.
+
+## Start-up
+
+The soft start filters VREF through 200 kOhm onto 10 pF. Its ready detector is an NMOS pair with
+six fingers on VREFS against three on VREF, which puts the trip at about 97 % of VREF with nothing
+added to either input, and a seventh finger switched in by READY for 0.6 to 0.9 % of hysteresis.
+READY is a NAND with EN, so it falls within 2 ns of EN. READY gates TRIP and OVR in the
+comparators, and READYB drives the ea's start-up boost.
+
+**Reset switch leak.** One 1 um NMOS on VREFS leaked about 0.9 nA at fast_hot, 0.17 mV across the
+200 kOhm. Fix: two switches in series with their midpoint held at VDD while EN is high (0.3 uV).
+
+**Detector at low supply.** Below about 0.7 V of supply the detector's load diode starves and its
+output follows it down; with the gain device as wide as the diode it came within 15 to 45 mV of
+firing. Fix: the gain device has an eighth of the diode's W/L. The trip came at 98.5 to 98.8 % of
+VREF with a 5:3 pair; 6:3 and a wider load put it at 97.3 to 98.0 %.
+
+**Regulator start-up, open (startup_settle, startup_overshoot).** From the 10 us supply ramp at
+typical, OUT follows the supply to 1.2 V before READY. While VDD is below about VREFS + 0.45 V
+the ea's PMOS pair has no headroom, X floats up with EA_OUT through the 10 pF Miller capacitor,
+and the second stage then holds EA_OUT near 0.1 to 0.3 V, so GATE (EA_OUT plus the follower's
+Vsg) is low and the pass is on. After READY the ea, at no load, brings EA_OUT up at tens of mV/us;
+OUT comes down and crosses the trip near 23 us, the sink throws it back to 1.1 V, and it settles
+near 30 us. The peak is about 400 mV over. Three attempts are recorded:
+
+1. A start-up boost in the ea (0.25 uA of tail and 5 uA into EA_OUT while BOOST is high), and a
+   proportional boost on the load-tracked tail. The boost is too small at no load to follow the
+   ramp, and larger ones ring (above).
+2. A supply hold in the soft start (VREFS held until VDD is about 0.75 V) with an
+   error-proportional drive into X while BOOST is high, at two strengths. The weak drive did not
+   hold the pass off during the ramp (settle about 29.6 us, peak about 261 mV); the strong one
+   rang between 0.15 and 1.2 V and left OUT below the trip at READY. The supply hold alone changed
+   nothing, because the ea integrates at most about 26 mV/us while VDD ramps at 120 mV/us. Both
+   were scratch runs at typical; the committed soft start and ea do not carry them.
+3. X held at VSS while a PMOS sensing VDD against VREFS says the pair has no headroom. The pass
+   stayed off through the ramp, but the release came at READY with OUT at 0, the sink fired at no
+   load and the regulator fell into the R8 cycle.
+
+The cause common to all three is that EA_OUT must be near its no-load level (GATE for 20 uA of
+pass current) when the soft start begins, and the no-load ea cannot slew it there. A preset of
+EA_OUT from a replica of the pass and follower is the next thing to try. After a re-enable OUT is
+still 35 to 40 mV high at 60 us, decaying through the bleed.
