@@ -117,8 +117,9 @@ foreach run 1 2 3
   let r_out = $ramp_out[$run]
   let r_gate = $ramp_gate[$run]
   let o_gate = v(xdut.gate)
-  if (abs(v(out) - r_out) > 5m) or (abs(o_gate - r_gate) > 5m)
-    echo "Error: loop bench, at $at the operating point (OUT $&v(out) V, GATE $&o_gate V) differs from the state reached from the ramp (OUT $&r_out V, GATE $&r_gate V)"
+  let o_out = v(out)
+  if (abs(o_out - r_out) > 5m) or (abs(o_gate - r_gate) > 5m)
+    echo "Error: loop bench, at $at the operating point (OUT $&o_out V, GATE $&o_gate V) differs from the state reached from the ramp (OUT $&r_out V, GATE $&r_gate V)"
     set failed = 1
     set bad = 1
   end

@@ -101,7 +101,10 @@ reset
 op
 let vout = v(out)
 let vgate = v(xdut.xcore.gate)
-let iload = i(vload)
+set vout_s = "$&vout"
+set vgate_s = "$&vgate"
+let vdd_op = v(vdd)
+set vdd_s = "$&vdd_op"
 if (abs(vout - t_out) > 5m) or (abs(vgate - t_gate) > 5m)
   echo "Error: psrr bench, the operating point (OUT $&vout V, GATE $&vgate V) differs from the state reached from the ramp (OUT $&t_out V, GATE $&t_gate V)"
   quit 1
@@ -130,9 +133,9 @@ set zout_s = "$&zout"
 
 * gm and gds of the pass device at the operating point, from the probe
 alter iz acmag = 0
-alter vpg dc = vgate
-alter vpo dc = vout
-alter vpd dc = {vdd}
+alter vpg dc = $vgate_s
+alter vpo dc = $vout_s
+alter vpd dc = $vdd_s
 alter vpg acmag = 1
 ac lin 1 1meg 1meg
 let gm_ms = mag(i(vpo)) * 1000
