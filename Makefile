@@ -3,11 +3,31 @@
 CONFIG := signoff/kahvi-rail.toml
 TCLSH ?= tclsh
 
-.PHONY: sim check test signoff ratios step-codes clean
+.PHONY: sim check test signoff ratios step-codes layout layout-png layout-rules clean
 
 # Run the load step at the typical corner and print its figures.
 sim:
 	signoff sim $(CONFIG) step --corner typical
+
+# Draw the blocks of the core from their KLayout scripts into build/gds.
+LAYOUTS := pass div cmp cmpo sinkclamp
+KLAYOUT ?= klayout
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $<
+
+# Measure latch-up tie distance (LU.b) and wide-line spacing (Metal1, Metal2) on the drawn blocks.
+layout-rules: layout
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/rules.py
+
+# Draw the blocks again and write their pictures into doc/.
+layout-png:
+	mkdir -p build/gds
+	for block in $(LAYOUTS); do $(KLAYOUT_ENV) LAYOUT_PNG=1 $(KLAYOUT) -zz -r layout/$$block.py || exit 1; done
 
 # Run the Tcl tests, signoff on every configuration, and print the pending list.
 check:

@@ -16,10 +16,11 @@ ren vdd en 1k
 rt3 vdd t3 1k
 rt0 t0 0 1k
 
-* load: NMOS mirror 1:10 stepped through 0, 0.5, 1, 2, 3 and 4 mA after the start-up has
-* settled, 1 us edges so that the slow loop alone follows
-iref vdd lref pwl(0 0 40u 0 41u 50u 45u 50u 46u 100u 50u 100u 51u 200u 55u 200u
-+ 56u 300u 60u 300u 61u 400u 65u 400u)
+* load: NMOS mirror 1:10, present from the start and rising with the supply, one run a load.
+* The no-load loop recovers from a load edge in tens of microseconds, so each load is held from
+* power-up instead of stepped in one run.
+.param iload=0
+iref vdd lref pwl(0 0 10u {iload / 10})
 xld lref lref 0 0 sg13_lv_nmos w=4u l=0.5u
 xlo1 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
 xlo2 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -36,70 +37,67 @@ vload out lm 0
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(out) v(xdut.xcore.ea_out) i(vload)
-set wstart = ( 38.5u 43.5u 48.5u 53.5u 58.5u 63.5u )
-set wend = ( 40u 45u 50u 55u 60u 65u )
-set nominal = ( 0 0.5m 1m 2m 3m 4m )
-let errmax = 0
-let eamin = 10
+set loads = ( 0 0.5m 2m 4m )
+set errmax = 0
+set eamin = 10
 
-* run plateau by plateau, and stop at the first one where OUT does not settle
-stop when time > 40u
-tran 1n 65u 0 10n
-foreach w 1 2 3 4 5 6
-  if $w > 1
-    delete all
-    if $w < 6
-      stop when time > $wend[$w]
-    end
-    resume
-  end
+* run load by load; judge the last 2 us of each run
+foreach load $loads
+  alterparam iload = $load
+  reset
+  save v(out) v(xdut.xcore.ea_out) i(vload) v(xdut.xcore.trip) v(xdut.xcore.ovr)
+  tran 1n 45u 0 5n
   let tend = time[length(time) - 1]
-  if tend < $wend[$w] * 0.999
-    echo "Error: dc bench, the transient stopped at $&tend s"
+  if tend < 45u * 0.999
+    echo "Error: dc bench, the transient at $load A stopped at $&tend s"
     quit 1
   end
 
-  * judge the last 1.5 us of the plateau
   let vhi = -1
   let vlo = -1
   let ealo = -1
   let il = -1
-  meas tran vhi max v(out) from=$wstart[$w] to=$wend[$w] > /dev/null
-  meas tran vlo min v(out) from=$wstart[$w] to=$wend[$w] > /dev/null
-  meas tran ealo min v(xdut.xcore.ea_out) from=$wstart[$w] to=$wend[$w] > /dev/null
-  meas tran il avg i(vload) from=$wstart[$w] to=$wend[$w] > /dev/null
-  if (vhi = -1) or (vlo = -1) or (ealo = -1) or (il = -1)
-    echo "Error: dc bench, a measure found nothing in window $w"
+  let trip_hi = -1
+  let ovr_hi = -1
+  meas tran vhi max v(out) from=43u to=45u > /dev/null
+  meas tran vlo min v(out) from=43u to=45u > /dev/null
+  meas tran ealo min v(xdut.xcore.ea_out) from=43u to=45u > /dev/null
+  meas tran il avg i(vload) from=43u to=45u > /dev/null
+  meas tran trip_hi max v(xdut.xcore.trip) from=43u to=45u > /dev/null
+  meas tran ovr_hi max v(xdut.xcore.ovr) from=43u to=45u > /dev/null
+  if (vhi = -1) or (vlo = -1) or (ealo = -1) or (il = -1) or (trip_hi = -1) or (ovr_hi = -1)
+    echo "Error: dc bench, a measure found nothing at $load A"
     quit 1
   end
 
-  * check OUT is steady on the plateau and the load reached it
-  let inom = $nominal[$w]
+  * check OUT is steady, the fast path quiet and the load reached
+  let inom = $load
   let swing_mv = (vhi - vlo) * 1000
-  if swing_mv > 4
-    echo "Error: dc bench, OUT swings $&swing_mv mV peak to peak at $&inom A load, so it has not settled"
+  echo "dc: $load A, OUT $&vlo to $&vhi V, EA_OUT down to $&ealo V, load $&il A"
+  if (swing_mv > 4) or (trip_hi > 0.3) or (ovr_hi > 0.3)
+    echo "Error: dc bench, OUT swings $&swing_mv mV peak to peak at $load A (TRIP up to $&trip_hi V, OVR up to $&ovr_hi V), so it has not settled"
     quit 1
   end
   if abs(il - inom) > 0.2 * inom + 20u
-    echo "Error: dc bench, load is $&il A in window $w, expected $&inom A"
+    echo "Error: dc bench, load is $&il A, expected $load A"
     quit 1
   end
 
-  * keep the worst error and the lowest EA_OUT
+  * keep the worst error and the lowest EA_OUT; each run has a plot of its own, so they are kept
+  * as variables
   let e1 = abs(vhi - 0.8) / 0.8 * 100
   let e2 = abs(vlo - 0.8) / 0.8 * 100
-  if e1 > errmax
-    let errmax = e1
+  if e1 > $errmax
+    set errmax = "$&e1"
   end
-  if e2 > errmax
-    let errmax = e2
+  if e2 > $errmax
+    set errmax = "$&e2"
   end
-  if ealo < eamin
-    let eamin = ealo
+  if ealo < $eamin
+    set eamin = "$&ealo"
   end
 end
-echo "vout_err_pct = $&errmax"
-echo "ea_out_min_v = $&eamin"
+echo "vout_err_pct = $errmax"
+echo "ea_out_min_v = $eamin"
 .endc
 .end

@@ -4,10 +4,13 @@
 * regulator, code 8
 xdut vdd 0 vref ibias en t3 t0 t0 t0 out kahvi_rail
 
-* supply with the AC stimulus; the transient ramps it up in 10 us, the reference following it
-* to 0.6 V as an on-chip one would. Bias and pins through source impedances.
-vsup vdd 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
-vr vrs 0 dc 0.6 pwl(0 0 {10u * 0.6 / vdd} 0.6)
+* supply ramped up in 10 us, the reference following it to 0.6 V as an on-chip one would.
+* From 44 to 50 us a 1 mV, 1 MHz ripple rides on it; the second sine, six periods later and
+* in antiphase, ends it. At 10 mV the output ripple reached the clamp.
+vsup vs0 0 pwl(0 0 10u {vdd})
+vrip vs1 vs0 sin(0 1m 1meg 44u)
+vripe vdd vs1 sin(0 -1m 1meg 50u)
+vr vrs 0 pwl(0 0 {10u * 0.6 / vdd} 0.6)
 rr vrs vref 1k
 cr vref 0 1p
 ib 0 ibias 1u
@@ -16,22 +19,12 @@ ren vdd en 1k
 rt3 vdd t3 1k
 rt0 t0 0 1k
 
-* current injected into OUT, for the closed-loop output impedance
-iz 0 out dc 0 ac 0
+* 10 uA at 1 MHz into OUT from 50 to 56 us, for the closed-loop output impedance
+iz 0 out sin(0 10u 1meg 50u)
+ize 0 out sin(0 -10u 1meg 56u)
 
-* pass-device probe: a copy of the pass block held at the operating point, for gm and gds
-xprobe pvdd pgate pout ptail pea piso picl pass
-vpd pvdd 0 dc {vdd} ac 0
-vpg pgate 0 dc 0.8 ac 0
-vpo pout 0 dc 0.8 ac 0
-vpt ptail 0 0
-vpe pea 0 0
-vpi piso 0 0
-vpc picl 0 0
-
-* load: NMOS mirror 1:10 from a 400 uA reference, 4 mA; the transient ramps it up over 2 us
-* at 40 us
-iref vdd lref dc 400u pwl(0 0 40u 0 42u 400u)
+* load: NMOS mirror 1:10 from a 400 uA reference, 4 mA, present from power-up
+iref vdd lref pwl(0 0 10u 400u)
 xld lref lref 0 0 sg13_lv_nmos w=4u l=0.5u
 xlo1 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
 xlo2 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -45,112 +38,93 @@ xlo9 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
 xlo10 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
 vload out lm 0
 
-* operating-point hints, set from the state reached after the ramp
-.param gate_set=0.8 ea_set=0.4 x_set=0.1
-.nodeset v(out)=0.8 v(xdut.xcore.vrefs)=0.6 v(xdut.xcore.ready)={vdd} v(xdut.xcore.readyb)=0
-+ v(xdut.xcore.trip)=0 v(xdut.xcore.ovr)=0 v(xdut.xcore.gate)={gate_set}
-+ v(xdut.xcore.ea_out)={ea_set} v(xdut.xcore.x)={x_set}
+* quadrature mixers: each signal times sin and cos of the 1 MHz phase, integrated over whole
+* periods by the measures below
+bs1 m_out_s 0 v=v(out) * sin(2 * pi * 1meg * (time - 44u))
+bc1 m_out_c 0 v=v(out) * cos(2 * pi * 1meg * (time - 44u))
+bs2 m_vdd_s 0 v=v(vdd) * sin(2 * pi * 1meg * (time - 44u))
+bc2 m_vdd_c 0 v=v(vdd) * cos(2 * pi * 1meg * (time - 44u))
+bs3 m_gate_s 0 v=v(xdut.xcore.gate) * sin(2 * pi * 1meg * (time - 44u))
+bc3 m_gate_c 0 v=v(xdut.xcore.gate) * cos(2 * pi * 1meg * (time - 44u))
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-set failed = 0
 
-* start from a supply ramp and read the settled state at 4 mA
-save v(out) v(vdd) v(xdut.xcore.gate) v(xdut.xcore.ea_out) v(xdut.xcore.x) v(xdut.xcore.trip) v(xdut.xcore.ovr) i(vload) i(vpo)
-tran 1n 50u 0 10n
+* start from a supply ramp with the 4 mA load present, check it has settled, then the ripple;
+* gm and gds of the pass device are read from the model while it is idle
+save v(out) v(vdd) v(xdut.xcore.trip) v(xdut.xcore.ovr) i(vload) v(m_out_s) v(m_out_c) v(m_vdd_s) v(m_vdd_c) v(m_gate_s) v(m_gate_c)
+save @n.xdut.xcore.xpass.xmp.nsg13_lv_pmos[gm] @n.xdut.xcore.xpass.xmp.nsg13_lv_pmos[gds]
+tran 1n 56u 0 10n
 let tend = time[length(time) - 1]
-if tend < 50u * 0.999
+if tend < 56u * 0.999
   echo "Error: psrr bench, the transient stopped at $&tend s"
   quit 1
 end
 let t_out = -1
-let t_gate = -1
 let t_pp = -1
 let t_trip = -1
 let t_ovr = -1
 let t_load = -1
-let t_ea = -1
-let t_x = -1
-meas tran t_ea avg v(xdut.xcore.ea_out) from=49u to=50u > /dev/null
-meas tran t_x avg v(xdut.xcore.x) from=49u to=50u > /dev/null
-meas tran t_out avg v(out) from=49u to=50u > /dev/null
-meas tran t_gate avg v(xdut.xcore.gate) from=49u to=50u > /dev/null
-meas tran t_pp pp v(out) from=49u to=50u > /dev/null
-meas tran t_trip max v(xdut.xcore.trip) from=49u to=50u > /dev/null
-meas tran t_ovr max v(xdut.xcore.ovr) from=49u to=50u > /dev/null
-meas tran t_load avg i(vload) from=49u to=50u > /dev/null
-if (t_out = -1) or (t_gate = -1) or (t_pp = -1) or (t_trip = -1) or (t_ovr = -1) or (t_load = -1) or (t_ea = -1) or (t_x = -1)
+meas tran t_out avg v(out) from=42u to=44u > /dev/null
+meas tran t_pp pp v(out) from=42u to=44u > /dev/null
+meas tran t_trip max v(xdut.xcore.trip) from=42u to=56u > /dev/null
+meas tran t_ovr max v(xdut.xcore.ovr) from=42u to=56u > /dev/null
+meas tran t_load avg i(vload) from=42u to=44u > /dev/null
+if (t_out = -1) or (t_pp = -1) or (t_trip = -1) or (t_ovr = -1) or (t_load = -1)
   echo "Error: psrr bench, the settled state after the ramp was not measured"
   quit 1
 end
 let vh = v(vdd)[length(time) - 1] / 2
-if (t_pp > 5m) or (t_trip > vh) or (t_ovr > vh) or (abs(t_load - 4m) > 0.4m)
+if (t_pp > 5m) or (abs(t_out - 0.8) > 0.04) or (abs(t_load - 4m) > 0.4m)
   echo "Error: psrr bench, the regulator is not idle at 4 mA after the ramp (OUT $&t_out V, $&t_pp V peak to peak, load $&t_load A)"
   quit 1
 end
-
-* check that the operating point, seeded with that state, is that state
-set gate_s = "$&t_gate"
-set ea_s = "$&t_ea"
-set x_s = "$&t_x"
-alterparam gate_set = $gate_s
-alterparam ea_set = $ea_s
-alterparam x_set = $x_s
-reset
-op
-let vout = v(out)
-let vgate = v(xdut.xcore.gate)
-set vout_s = "$&vout"
-set vgate_s = "$&vgate"
-let vdd_op = v(vdd)
-set vdd_s = "$&vdd_op"
-if (abs(vout - t_out) > 5m) or (abs(vgate - t_gate) > 5m)
-  echo "Error: psrr bench, the operating point (OUT $&vout V, GATE $&vgate V) differs from the state reached from the ramp (OUT $&t_out V, GATE $&t_gate V)"
-  quit 1
-end
-if (v(xdut.xcore.trip) > v(vdd) / 2) or (v(xdut.xcore.ovr) > v(vdd) / 2)
-  echo "Error: psrr bench, the comparator or the clamp is tripped at the operating point"
+if (t_trip > vh) or (t_ovr > vh)
+  echo "Error: psrr bench, TRIP or OVR fired during the ripple, so the response is not small-signal"
   quit 1
 end
 
-* ripple transfer and GATE tracking at 1 MHz
-ac lin 1 1meg 1meg
-let psrr = -db(v(out) / v(vdd))
-let k = v(xdut.xcore.gate) / v(vdd)
-let track = mag(k)
-let track_deg = cph(k) * 180 / pi
-set psrr_s = "$&psrr"
-set track_s = "$&track"
-set track_deg_s = "$&track_deg"
+* in-phase and quadrature parts over four whole periods of each window
+set names = ( out_s out_c vdd_s vdd_c gate_s gate_c )
+foreach name $names
+  let q_$name = -1
+  meas tran q_$name integ v(m_$name) from=46u to=50u > /dev/null
+end
+let qz_s = -1
+let qz_c = -1
+let g_m = -1
+let g_ds = -1
+meas tran qz_s integ v(m_out_s) from=52u to=56u > /dev/null
+meas tran qz_c integ v(m_out_c) from=52u to=56u > /dev/null
+meas tran g_m avg @n.xdut.xcore.xpass.xmp.nsg13_lv_pmos[gm] from=42u to=44u > /dev/null
+meas tran g_ds avg @n.xdut.xcore.xpass.xmp.nsg13_lv_pmos[gds] from=42u to=44u > /dev/null
+if (q_out_s = -1) or (q_out_c = -1) or (q_vdd_s = -1) or (q_vdd_c = -1) or (q_gate_s = -1) or (q_gate_c = -1) or (qz_s = -1) or (qz_c = -1) or (g_m = -1) or (g_ds = -1)
+  echo "Error: psrr bench, a quadrature measure found nothing"
+  quit 1
+end
 
-* closed-loop output impedance at 1 MHz
-alter vsup acmag = 0
-alter iz acmag = 1
-ac lin 1 1meg 1meg
-let zout = mag(v(out))
-set zout_s = "$&zout"
-
-* gm and gds of the pass device at the operating point, from the probe
-alter iz acmag = 0
-alter vpg dc = $vgate_s
-alter vpo dc = $vout_s
-alter vpd dc = $vdd_s
-alter vpg acmag = 1
-ac lin 1 1meg 1meg
-let gm_ms = mag(i(vpo)) * 1000
-set gm_s = "$&gm_ms"
-alter vpg acmag = 0
-alter vpo acmag = 1
-ac lin 1 1meg 1meg
-let gds_ms = mag(i(vpo)) * 1000
-set gds_s = "$&gds_ms"
-
-echo "psrr_1mhz_db = $psrr_s"
-echo "gate_track_1mhz = $track_s"
-echo "gate_track_deg_1mhz = $track_deg_s"
-echo "zout_1mhz_ohm = $zout_s"
-echo "pass_gm_ms = $gm_s"
-echo "pass_gds_ms = $gds_s"
+* amplitudes (2/T times the integral) and phases at 1 MHz
+let a_out = 2 / 4u * sqrt(q_out_s^2 + q_out_c^2)
+let a_vdd = 2 / 4u * sqrt(q_vdd_s^2 + q_vdd_c^2)
+let a_gate = 2 / 4u * sqrt(q_gate_s^2 + q_gate_c^2)
+let a_z = 2 / 4u * sqrt(qz_s^2 + qz_c^2)
+if (a_vdd < 0.5m) or (a_out <= 0) or (a_z <= 0)
+  echo "Error: psrr bench, the ripple did not reach the regulator ($&a_vdd V on VDD)"
+  quit 1
+end
+let psrr = 20 * log10(a_vdd / a_out)
+let track = a_gate / a_vdd
+let k = (q_gate_s + j(q_gate_c)) / (q_vdd_s + j(q_vdd_c))
+let track_deg = ph(k) * 180 / pi
+let zout = a_z / 10u
+let gm_ms = g_m * 1000
+let gds_ms = g_ds * 1000
+echo "psrr_1mhz_db = $&psrr"
+echo "gate_track_1mhz = $&track"
+echo "gate_track_deg_1mhz = $&track_deg"
+echo "zout_1mhz_ohm = $&zout"
+echo "pass_gm_ms = $&gm_ms"
+echo "pass_gds_ms = $&gds_ms"
 .endc
 .end

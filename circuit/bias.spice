@@ -4,9 +4,10 @@
 * which turns every mirror in the IP off.
 .subckt bias VDD VSS EN NB PB ENB
 
-* enable inverter: minimum devices, it only drives the reset switches
+* enable inverter; it only drives the reset switches, but with a 0.15 um NMOS the runs that
+* chatter after start-up stopped with "timestep too small" at ENB
 xinvp ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xinvn ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xinvn ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * input diode, 1 uA from the pin; L 2u for matching to every block's mirror
 xmd NB NB VSS VSS sg13_lv_nmos w=2u l=2u

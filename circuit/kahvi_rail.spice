@@ -14,7 +14,7 @@ xbias VDD VSS EN IBIAS PB ENB bias
 xss VDD VSS VREF EN ENB IBIAS VREFS READY READYB softstart
 xea VDD VSS FBE VREFS PB TAIL READYB X EA_OUT ea
 xsf VDD VSS EA_OUT GATE PB sf
-xpass VDD GATE OUT TAIL EA_OUT ISO ICL pass
+xpass VDD VSS GATE OUT TAIL EA_OUT ISO ICL pass
 
 * fast path: trip below target, overshoot above it
 xcmp VDD VSS VREFS FC IBIAS READY TRIP cmp
@@ -36,5 +36,7 @@ cwfo FO VSS 20f
 cwtrip TRIP VSS 20f
 cwovr OVR VSS 20f
 cwrdy READY VSS 20f
-cwenb ENB VSS 10f
+* ENB crosses from the bias block to the soft start. At 10 fF the runs that chatter stopped
+* with "timestep too small" on this node.
+cwenb ENB VSS 100f
 .ends kahvi_rail_loop

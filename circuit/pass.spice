@@ -2,7 +2,7 @@
 * Main device 4000/0.13 in 400 fingers of 10 um: Vsg 0.425 V at 4 mA typical, GATE 0.54 V at
 * slow_cold 4 mA, 6.8 uA of leakage at fast_hot against the 20 uA divider bleed.
 * The sense copies share its source; on silicon they sit at the array's centre.
-.subckt pass VDD GATE OUT TAIL EA_OUT ISO ICL
+.subckt pass VDD VSS GATE OUT TAIL EA_OUT ISO ICL
 
 * main device
 xmp OUT GATE VDD VDD sg13_lv_pmos w=4000u l=0.13u ng=400
@@ -24,6 +24,6 @@ xmc ICL GATE VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2
 * (300 kOhm, 0.4 pF with their gates). Unfiltered, they follow the sink at once: 40 uA more
 * into EA_OUT and 20 uA more into GATE pull GATE straight back up after the sink lets go.
 * The tail copy stays unfiltered, so the ea speeds up with the load within nanoseconds.
-xrf GATE gf VDD rhigh w=0.5u l=110u b=0 m=1
+xrf GATE gf VSS rhigh w=0.5u l=110u b=0 m=1
 xcf gf VDD cap_cmim w=14u l=14u
 .ends pass

@@ -14,8 +14,9 @@ xrc g2 VSS cap_cmim w=58u l=58u
 xms sd g2 GATE VDD sg13_lv_pmos w=300u l=0.13u ng=30
 xsw sd TRIP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4
 
-* Miller charge: two fifths of the pull lands on X, so EA_OUT follows GATE down
-xmx xd g2 GATE VDD sg13_lv_pmos w=200u l=0.13u ng=20
+* Miller charge: a quarter of the pull lands on X, so EA_OUT follows GATE down. At 200 um it
+* dragged EA_OUT 0.1 V on a 0.5 mA step at 4 mA, and sink and clamp then took turns for good.
+xmx xd g2 GATE VDD sg13_lv_pmos w=100u l=0.13u ng=10
 xxw xd tripb X VDD sg13_lv_pmos w=20u l=0.13u ng=2
 xtip tripb TRIP VDD VDD sg13_lv_pmos w=2u l=0.13u
 xtin tripb TRIP VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -29,13 +30,14 @@ xpw GATE tripb pu VDD sg13_lv_pmos w=10u l=0.13u
 xct ICL NB VSS VSS sg13_lv_nmos w=5u l=2u
 xcd ICL ICL VSS VSS sg13_lv_nmos w=2u l=0.5u
 
-* copy the excess, x8, to a PMOS diode; live whenever the load is above 0.5 mA
-xco pd ICL VSS VSS sg13_lv_nmos w=16u l=0.5u ng=2
+* copy the excess, x2, to a PMOS diode; live whenever the load is above 0.5 mA
+xco pd ICL VSS VSS sg13_lv_nmos w=4u l=0.5u
 xcpd pd pd VDD VDD sg13_lv_pmos w=4u l=0.13u
 
-* clamp: while OVR is high, lift GATE by half the diode current, 70 uA at 4 mA of load,
-* fading as the pass current falls to 0.5 mA. A stronger clamp throws OUT below the trip
-* after the rising edge's overshoot, and the two fast paths then take turns.
+* clamp: while OVR is high, lift GATE by half the diode current, about 17 uA at 4 mA of load,
+* fading as the pass current falls to 0.5 mA. At 70 uA the clamp and the follower
+* held OUT in a relaxation at 4 mA that never ended: each lift erased by the follower let OUT
+* rise to OVR again, and the fall after it reached the trip.
 xcsw cs ovrb VDD VDD sg13_lv_pmos w=40u l=0.13u ng=4
 xcpo GATE pd cs VDD sg13_lv_pmos w=2u l=0.13u
 xoip ovrb OVR VDD VDD sg13_lv_pmos w=2u l=0.13u

@@ -27,31 +27,34 @@ are in the design notes. The figures of the full ``signoff run`` are in the READ
      - High
      - The ea's tail tracks the load through a 1/2000 pass copy, and its second stage through a
        1/100 copy, now low-passed (about 120 ns).
-     - loop bench, margins and crossings at 0, 0.5 and 4 mA: no value at any corner in the full
-       run (the ramp transient stops with timestep too small while the load ramps up).
+     - loop bench, one transient a load from power-up, 53 seeded nodes: typical 67.4, 80.9 and
+       111.1 deg at 0, 0.5 and 4 mA; slow_cold 72.9, 90.6 and 104.9 deg (scratch runs); fast_hot
+       95.5 deg at 4 mA, no value at no load (OUT rests at 0.887 V).
    * - R2. PSRR at 1 MHz was unbudgeted.
      - High
      - The follower's current source has its gate held to VSS above 100 kHz by an RC, so GATE
        tracks VDD. The row is still missed (R10).
-     - psrr bench: no value at any corner in the full run (not idle at 4 mA after the ramp).
+     - psrr bench, now a transient with quadrature mixers: -10.1 dB at typical, -14.2 dB at
+       slow_cold, -10.4 dB at fast_hot.
    * - R3. The follower's Vsg at 4 mA, not at 5 uA, sets the headroom at slow_cold.
      - Medium
      - The follower is 200/1 um, sized at its 4 mA current.
-     - dc bench, ea_out_min_v: 0.408 V at typical with the deck's earlier 100 ns edges; no
-       value in the full run (timestep too small during the load ramps).
+     - dc bench, each load held from power-up: ea_out_min_v 0.408 V at typical, 0.093 V at
+       slow_cold (below the 0.15 V the plan asks for at 4 mA).
    * - R4. A fixed sink with no landing point throws OUT past the clamp.
      - High
      - The sink pulls GATE toward a replica target for 4 mA and fades on it; the clamp lifts
        GATE in proportion to pass current above 0.5 mA. The landing still overshoots, and the
        two fast paths take turns after the rising edge. Open.
-     - step bench: 38 TRIP and 101 clamp pulses after the rising edge, none and one after the
-       falling edge.
+     - step bench, typical: 20 TRIP and 16 clamp pulses after the rising edge, none and one
+       after the falling edge. Limit-cycle probe at 4 mA (design notes): settles after the
+       clamp was cut to 17 uA and the sink's Miller share halved.
    * - R5. Settling is limited by the ea's slew.
      - High
      - The sink lifts X with two fifths of its pull, so the Miller charge moves with GATE. It
        is not enough, and the clamp moves no Miller charge (a drag at no load restarted the
        R8 cycle). Open.
-     - step bench: settle_ns 982, ea_settle_rise_ns 981, ea_settle_fall_ns 955.
+     - step bench: settle_ns 758 at typical, 954 at slow_cold.
    * - R6. The comparator's speed and the trip depth's spread were not funded.
      - High
      - The comparator runs on 18.6 uA with a lead from FC onto its mirror diode. The trip depth
@@ -103,8 +106,8 @@ are in the design notes. The figures of the full ``signoff run`` are in the READ
      - High
      - The ea's second-stage load is a current source whose gate is held to VSS above 100 kHz.
        The pass L was not changed. Open.
-     - psrr bench, which prints pass_gm_ms, pass_gds_ms, gate_track_1mhz,
-       gate_track_deg_1mhz and zout_1mhz_ohm beside the row: no value in the full run.
+     - psrr bench at typical: -10.1 dB, k 0.94 at -8.4 deg, gm 82 mS, gds 4.1 mS, |Z_out|
+       124 Ohm.
    * - R11. Benches without a figure at slow_cold, and figures from an unreachable state.
      - High
      - Every transient bench starts from the ramp and checks OUT within 5 mV and TRIP and OVR
@@ -136,9 +139,27 @@ are in the design notes. The figures of the full ``signoff run`` are in the READ
    * - R16. Over-tracking GATE for PSRR has no lever.
      - High
      - As R10; the psrr bench prints gm, gds, k and Z_out beside the row.
-     - psrr bench: no value in the full run.
+     - psrr bench, as R10.
    * - R17. The soft start is run by the fast path again.
      - High
      - The ready detector holds TRIP and OVR low and ends the ea's start-up boost. The ea still
        cannot take the start-up (R8). Open.
      - startup bench: stops before its pulse counts at every corner.
+   * - C6. Sink and clamp hold a limit cycle at 4 mA with no load edge at all.
+     - High
+     - Found in this round with a probe at 4 mA (0.5 mA, 300 ns kick): with the 70 uA clamp and
+       the 200 um Miller share, OVR and TRIP took turns every 16 ns for good. Clamp cut to 17 uA,
+       Miller share to 100 um; a clamp drag on X was tried and removed (it cycled).
+     - limit-cycle probe (scratch deck, design notes): one TRIP pulse, back to rest within
+       1.5 us; step bench as R4.
+   * - C7. The psrr bench compared its operating point with vectors of another plot, so the check
+       passed on a dead operating point and printed 28 dB.
+     - High
+     - The bench no longer solves an operating point: ripple and injected current on the settled
+       transient, read by quadrature mixers.
+     - psrr bench as R10.
+   * - C8. At fast_hot, no load, OUT rests at 0.887 V.
+     - High
+     - Leakage into X and through the ea's second stage at 85 C tops EA_OUT out at 1.07 V. Five
+       variants tried (design notes); the two that fixed it unsettled the typical start-up. Open.
+     - dc bench at fast_hot: 10.8 %.

@@ -47,7 +47,7 @@ proc run {args} {
 }
 
 # Check the tools before anything runs on them.
-foreach tool {ngspice signoff} {
+foreach tool {ngspice signoff klayout make} {
     if {[auto_execok $tool] eq ""} {
         say "$tool not found"
         step_result "tool $tool" 0
@@ -70,6 +70,16 @@ if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} 
 } else {
     step_result "tests/trim.test summary" 0
 }
+
+# Draw the core blocks that the layout configurations read.
+say "make layout"
+lassign [run make --no-print-directory layout] code output
+step_result "make layout" [expr {$code == 0}]
+
+# Measure the two layout rules that the project checks itself.
+say "make layout-rules"
+lassign [run make --no-print-directory layout-rules] code output
+step_result "make layout-rules" [expr {$code == 0 && [regexp {rules: 0 violated or not measured} $output]}]
 
 # Run signoff on each configuration, in the order of their names.
 set configurations [lsort [glob -nocomplain signoff/*.toml]]

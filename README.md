@@ -7,10 +7,13 @@ fast-transient design (*Output-capacitorless LDO with a high-slew-rate static co
 slow, accurate error-amplifier loop sets the DC output, and a comparator-driven fast path acts
 only on large load steps.
 
-This is the second transistor cut. It is not signed off. From a 10 us supply ramp it reaches
-regulation at typical and holds the 0 to 4 mA step within 105 mV (function_tt, met), but after a
-load step its sink and clamp take turns for the whole microsecond, the 4 to 0.5 mA edge is not
-held, and the start-up overshoots the supply ramp. Every open row is listed in `signoff/pending`.
+This is the third transistor cut. It is not signed off. From a 10 us supply ramp it reaches
+regulation at typical and holds the 0 to 4 mA step within 88 mV (function_tt, met), its DC error
+is 0.26 % at typical and 0.24 % at slow_cold, and its loop margins are 67 to 111 deg where they
+could be read. It misses the start-up rows (the output follows the supply ramp before the error
+amplifier has headroom), the 4 to 0.5 mA edge, PSRR, and the no-load output at fast_hot. Five
+blocks of the core are drawn and pass DRC and LVS on their own; the core cell that wires them is
+not built. Every open row is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -49,26 +52,28 @@ held, and the start-up overshoots the supply ramp. Every open row is listed in `
 
 ## Results
 
-Figures from one full run of `signoff run signoff/kahvi-rail.toml` on the schematic netlists (no
-layout is extracted yet) at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot
-(ff, 1.32 V, 85 C), with five fixed-seed mismatch samples where the row asks for them (eight for
-trim). Every transient bench starts from a 10 us supply ramp and checks that OUT is idle before
-its event. "No value" means the bench stopped with an error, which counts as a failure; the
-reasons, read from the run logs and waveforms, are in `signoff/pending`.
+Figures from one full run of `signoff run signoff/kahvi-rail.toml` on the schematic netlists at
+typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), with
+five fixed-seed mismatch samples where the row asks for them (eight for trim). The loop figures
+marked "scratch" come from plain ngspice runs of the committed loop deck at that corner, made after
+the full run when the deck's operating-point seeding changed. Every transient bench starts from a
+10 us supply ramp and checks that OUT is idle before its event. "No value" means the bench stopped
+with an error, which counts as a failure; the reasons, read from run logs and waveforms, are in
+`signoff/pending`.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_tt | at most 120 mV | 105.5 mV | typical | schematic | met |
+| function_tt | at most 120 mV | 88.4 mV | typical | schematic | met |
 | iq | at most 60 uA | 50.7 uA | typical | schematic | met |
-| undershoot | at most 120 mV | 655 mV; typical 95-105 mV; no value in two typical samples and at fast_hot | slow_cold | schematic | missed |
-| overshoot | at most 80 mV | 388 mV; no value at fast_hot | typical | schematic | missed |
-| settle | at most 150 ns | 987 ns; no value at fast_hot | typical | schematic | missed |
-| pm_noload | at least 45 deg | no value | all | schematic | missed |
-| pm_4ma | at least 45 deg | no value | all | schematic | missed |
-| psrr | at least 18 dB | no value | all | schematic | missed |
-| trim | at most 1.0 % | no value (runs capped at 6 minutes) | all | schematic | missed |
+| undershoot | at most 120 mV | 666 mV; typical 88-237 mV, two typical samples and fast_hot not idle | slow_cold | schematic | missed |
+| overshoot | at most 80 mV | 528 mV; typical 386-396 mV; no value at fast_hot | slow_cold | schematic | missed |
+| settle | at most 150 ns | 954 ns; typical 718-871 ns; no value at fast_hot | slow_cold | schematic | missed |
+| pm_noload | at least 45 deg | 67.4 deg typical, 72.9 deg slow_cold (scratch); no value at fast_hot (OUT 0.887 V at no load) | fast_hot | schematic | missed |
+| pm_4ma | at least 45 deg | 95.5 deg at fast_hot; 111.1 typical, 104.9 slow_cold (scratch) | fast_hot | schematic | see pending |
+| psrr | at least 18 dB | -14.2 dB; -10.1 typical, -10.4 fast_hot | slow_cold | schematic | missed |
+| trim | at most 1.0 % | no value (runs capped at 1 minute) | all | schematic | missed |
 | untrimmed (stretch) | reported | no value | all | schematic | printed only |
-| function | at most 3.0 % | no value | all | schematic | missed |
+| function | at most 3.0 % | 10.8 %; typical 0.26 %, slow_cold 0.24 % | fast_hot | schematic | missed |
 | startup_settle | at most 20 us | no value | all | schematic | missed |
 | startup_overshoot | at most 80 mV | no value | all | schematic | missed |
 | model_undershoot | at most 120 mV | model not built | typical | model | open |
@@ -77,10 +82,30 @@ reasons, read from the run logs and waveforms, are in `signoff/pending`.
 | trim_stretch | at most 0.5 % | no value | | schematic | printed only |
 | model_agreement_mv (goal) | at most 15 mV | model not built | typical | model | open |
 
-The planted fault `lead_to_vss` (the trip comparator's lead capacitor returned to VSS) is caught:
-function_tt fails with it. The fault `swapped_ea_inputs` cannot be judged while pm_4ma has no value.
+Planted faults: `sink_switch_narrow` (the sink switch at a tenth of its width) is aimed at
+function_tt; `lead_to_vss` (the trip comparator's lead returned to VSS) raised the undershoot to
+119.9 mV, under its 120 mV row, so it is a listed miss; `swapped_ea_inputs` is aimed at pm_4ma;
+`no_well_ties` (the pass device drawn without its NWell ties) is caught by DRC (LU.a). Their
+outcome in the last CI run is in `signoff/pending` and the closing record of that run.
 
-Block benches, run as plain ngspice decks at typical (`signoff sim` runs them one at a time):
+Drawn blocks, each in its own configuration (`signoff/BLOCK.toml`; the overshoot comparator's is
+`cmpo_layout.toml`), with zero DRC errors, an LVS match and capacitance extraction; the row is
+measured on the extracted netlist:
+
+| Block | Size (um) | Row on the extracted block | Figures (typical, slow_cold, fast_hot) |
+|---|---|---|---|
+| pass | 42.9 x 112.4 | GATE at 4 mA with OUT at 0.8 V, at least 530 mV | 774.8, 542.6, 1018.2 mV |
+| div | 93.4 x 116.3 | FB over OUT at code 8, 0.748 to 0.752 | 0.7502 at all three |
+| cmp | 71.3 x 55.6 | TRIP delay on the 24 mV/ns ramp, at most 0.8 ns | 1.39 ns, bench stops, 1.44 ns (pending) |
+| cmpo | 61.7 x 24.4 | OVR delay at 20 mV/ns, at most 3 ns | 0.92, 1.87, 0.91 ns |
+| sinkclamp | 61.8 x 59.2 | sink current with GATE 0.2 V below VDD, at least 1 mA | 5.52, 9.47, 1.42 mA |
+
+Figures of the drawn blocks are from the helper runs of each configuration as recorded in the
+design notes; `make layout-rules` measures LU.b (farthest NMOS Activ 7.7 um from a substrate tie,
+at most 20 um) and the Metal1 and Metal2 wide-line spacing (no line wider than 10 um; M1.e and M2.e
+met) on the five blocks. Pictures: `doc/layout-*.png`.
+
+Block benches, run as plain ngspice decks at typical in the second cut (not rerun on this cut):
 
 | Bench | Figures |
 |---|---|
@@ -92,18 +117,27 @@ Block benches, run as plain ngspice decks at typical (`signoff sim` runs them on
 ## Use
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command; read
-`signoff help`), ngspice with the kit's OSDI models, Tcl 8.6 with tcltest, and the IHP SG13G2 kit
-under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF
+`signoff help`), ngspice with the kit's OSDI models, KLayout, Tcl 8.6 with tcltest, and the IHP
+SG13G2 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF
 OPEN` means that every failure is on `signoff/pending`.
 
 Run the load step at typical and print its figures:
 
     make sim
 
-Run the tests (the trim procedure's tcltest cases, then `signoff run` on every configuration in
-`signoff/`, then the pending list); the last line counts the steps:
+Run the tests (the trim procedure's tcltest cases, the layouts and their two measured rules, then
+`signoff run` on every configuration in `signoff/`, then the pending list); the last line counts
+the steps:
 
     make check
+
+Draw the core blocks into `build/gds` (KLayout, with `KLAYOUT_PATH` at the kit's
+`libs.tech/klayout`, set by the Makefile), measure the latch-up tie distance and the wide-line
+spacing on them, or draw them again with their pictures in `doc/`:
+
+    make layout
+    make layout-rules
+    make layout-png
 
 Other targets: `make ratios` regenerates `trim/ratios.tcl` from the divider netlist, and `make
 step-codes` runs the step at trim codes 0 and 15 at slow_cold and writes `doc/step-codes.txt`.
@@ -113,8 +147,9 @@ step-codes` runs the step at trim codes 0 and 15 at slow_cold and writes `doc/st
 | Path | Contents |
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a block; `kahvi_rail.spice` only wires them |
+| `layout/` | KLayout scripts of the kit's PCells for the drawn blocks, and `rules.py`, which measures LU.b and the wide-line spacing on them |
 | `bench/` | ngspice decks of the whole regulator (step, loop, psrr, iq, dc, startup, pulse), block decks (cmp, cmpo, ea, softstart), and the trim bench in Tcl |
 | `trim/` | `pick_code.tcl`, the divider-ratio table and its generator |
-| `tests/` | tcltest cases of the trim procedure, case files, and the planted fault |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design notes and the design review table |
+| `tests/` | tcltest cases of the trim procedure, case files, and the planted faults |
+| `signoff/` | the locked limits, the regulator's configuration, one configuration for each drawn block, and the pending list |
+| `doc/` | design notes, the design review table and the layout pictures |

@@ -173,6 +173,66 @@ which pulls GATE down to EA_OUT plus its Vsg while EA_OUT is still at its 4 mA l
 0.5 mA). The charge to move is about 3 pC into the 10 pF Miller capacitor, more than GATE's own
 2 pC, so it must come from the supply, and it must not flow at no load.
 
+### Third round
+
+These entries come from scratch copies of the decks at typical, with OUT, GATE, EA_OUT, X, TRIP
+and OVR saved, and from a limit-cycle probe: the regulator at 4 mA from its operating point,
+kicked by a 0.5 mA, 300 ns load pulse with 10 ns edges.
+
+**Sink and clamp in a limit cycle at 4 mA.** With the clamp at 70 uA and the sink's Miller share
+from a 200 um device, the probe never came back to rest: OVR and TRIP took turns every 16 ns,
+OUT swinging 0.76 to 0.86 V, and the same cycle held OUT from the operating point on with no
+kick at all. Each clamp lift of about 15 mV of GATE (0.7 mA of pass current) was undone by the
+follower within about 14 ns, and the fall it caused reached the trip through the comparator's
+lead; each sink pulse then dragged EA_OUT down 0.1 V. With the clamp removed and the Miller
+share halved the probe settled after one TRIP pulse (74 mV dip, 120 mV overshoot); with a
+quarter-strength clamp it settled after 0.8 us of clamp pulses. Fix: the clamp is now 17 uA at
+4 mA (its copy scaled by two, not eight) and the Miller-share device is 100 um. In the full run
+the load step at typical then gave 88.4 mV of undershoot, 392 mV of overshoot and 758 ns of
+settling, against 105 mV, 363 mV and 988 ns before; 4 mA held from power-up settles by 12.5 us at
+typical and slow_cold (scratch runs). The falling edge is still not held (overshoot row).
+
+**Clamp drag on the Miller charge, tried again.** Pulling the clamp's measure (17.5 uA at 4 mA)
+out of X while OVR is high shortened the clamp pulses at 0.5 mA from power-up (quiet by 12.7 us
+instead of 18 us). Together with the sink's share on X it made the two fast paths drive the ea
+both ways, and the probe cycled at 4 mA in every variant tried (full or half sink share, full or
+quarter clamp). It was removed.
+
+**No load at fast_hot.** OUT rests at 0.887 V. The ea is saturated with X at 16 mV: the sink's
+X-lift switch (20/0.13) leaks 12 nA into X against the mirror's 25 nA, and the second-stage NMOS
+(48/4) still conducts 0.59 uA at that X at 85 C, which holds EA_OUT at 1.07 V against its 0.39 uA
+load source. GATE, one follower Vsg above, sits 62 mV below VDD, where the pass leaks 24 uA into
+the 20 uA bleed. Tried at fast_hot, no load: a 12/4 second stage gave 0.832 V; 6/4, 0.827 V; a
+four times wider load source, 0.840 V; a twice larger follower current moved EA_OUT down as far
+as it raised the follower's Vsg; the X-lift switch at L 0.5 um, 0.856 V; that switch with a 12/4
+or 24/4 second stage, 0.790 and 0.813 V. Both of the last two left the typical start-up still
+moving at 36-40 us (0.777 V, after three TRIP pulses instead of one), which would void the
+step's idle check, so none was kept. Open (function row).
+
+**Transients stopping with "timestep too small" at ENB.** Runs that chatter after start-up
+stopped at ENB, a node the chatter does not touch. Raising its wire load to 100 fF and adding
+rshunt = 1e12 moved the stops; a 1 um NMOS in the enable inverter (0.15 um before) or trtol = 1
+each removed the stop in the run that had it, and a 1 ns or 2 ns step limit did too, at several
+times the run time. The inverter and trtol = 1 are kept (with rshunt); trtol = 1 made the full run
+about 40 % slower.
+
+**Benches that stepped the load.** The dc, loop and psrr benches ramped the load in 1 to 2 us
+after start-up, which the no-load ea cannot follow: every ramp tripped the fast path and most runs
+ended in "timestep too small". They now hold each load from power-up, one transient a load. The
+dc bench then gave 0.26 % at typical and 0.24 % at slow_cold.
+
+**Operating points at 4 mA.** Seeded with GATE, EA_OUT and X alone, the loop bench's operating
+point fell to a dead solution (OUT at 0, every source stepped) in some runs, and the psrr bench's
+check against the ramp compared with vectors of another plot, so it passed and its AC figures
+(28 dB) came from that dead point. The loop bench now seeds 53 nodes from the settled transient
+(typical: 67.4, 80.9 and 111.1 deg at 0, 0.5 and 4 mA), and the psrr bench no longer solves an
+operating point: a 1 mV, 1 MHz ripple on VDD and then 10 uA at 1 MHz into OUT are applied to the
+settled transient, and quadrature mixers give the amplitudes and phases. It reads -10.1 dB at
+typical, the figure the first cut's AC analysis gave (R10). At 10 mV of ripple OUT swung 60 mV
+and reached the clamp.
+
+
+
 ## Comparator
 
 The comparator `cmp` sets TRIP while FC is below VREFS. Its first stage is an NMOS pair
@@ -336,7 +396,54 @@ near 30 us. The peak is about 400 mV over. Three attempts are recorded:
    stayed off through the ramp, but the release came at READY with OUT at 0, the sink fired at no
    load and the regulator fell into the R8 cycle.
 
-The cause common to all three is that EA_OUT must be near its no-load level (GATE for 20 uA of
+Two more were tried in this round, in scratch runs at typical:
+
+4. An NMOS-input ea, which works from a supply of 0.8 V. Its second-stage sink fed from the 1/100
+   pass copy latched (GATE low gives more sink, which pulls EA_OUT and GATE lower). With a fixed
+   4 uA sink and a 2 uA start-up tail boost OUT followed the soft start from 6 us, but the boosted
+   loop rang near 700 kHz with no margin (the no-load output pole is near 100 kHz), and when READY
+   ended the boost the ea froze in whatever phase it had: OUT rose to 1.15 V. Without the boost
+   EA_OUT followed the supply through the Miller capacitor and the pass stayed off until READY.
+5. A start-up tail boost of 2 uA in the PMOS ea. READY comes at 8.7 us while the supply still
+   ramps, and before it the pair has no headroom, so EA_OUT rose no faster than with 0.25 uA.
+
+The cause common to all of them is that EA_OUT must be near its no-load level (GATE for 20 uA of
 pass current) when the soft start begins, and the no-load ea cannot slew it there. A preset of
 EA_OUT from a replica of the pass and follower is the next thing to try. After a re-enable OUT is
 still 35 to 40 mV high at 60 us, decaying through the bleed.
+
+## Layout
+
+Each drawn block is a KLayout script of the kit's PCells with its sizes in a table at its top, and
+its own configuration (DRC, LVS, capacitance extraction and one row on the extracted block).
+
+**Pass device.** Separate sense-copy instances 0.465 um apart left pSD gaps of about 0.1 um
+(pSD.b); one pSD region now covers each row. Via1 on the PCell's 0.16 um columns sat 0.03 um from
+the end of the widened Metal1 (V1.c1); the via rows stop 0.06 um short. The stripe widths were
+off the 5 nm grid until snapped.
+
+**Divider.** Metal1 drawn over the tie ring's strips joined into one sheet across the array,
+shorting every port to the substrate and breaking the 30 um width rule; only the side strips are
+extended now. A free-track check that compared unordered y ranges put two nets on one Metal2
+track; it orders them now. The 55 um capacitor's TopMetal1 sits 0.41 um inside its plate, unlike
+the small probe's, so the OUT link missed it; one TopMetal1 rectangle now reaches into both top
+plates.
+
+**Trip comparator.** The extracted comparator is slower than its schematic (1.39 ns against
+0.88 ns at typical): u, x, zb and a carry 4 to 8 fF of wire, and u alone costs 0.48 ns. A shield
+plate on INN under the lead capacitor's bottom plate cut a's capacitance to VSS from 12.5 to
+6.9 fF. At slow_cold the extracted block takes 25 ns to drop TRIP after NB goes to VSS (its bench
+allows 20 ns): node n has 2.8 fF against a 0.3 uA pull-up. Open (pending list).
+
+**Overshoot comparator.** u, at about 10 uA, cost 0.1 ns a fF; 6.5 fF on it, 2.5 fF of it from a
+parallel zb trunk, gave 1.22 ns. Moving the hysteresis and output devices beside the mirror and
+keeping the capacitor plates off the second stage gave 0.92 ns (0.57 ns on the schematic).
+
+**Sink and clamp.** The first cut of the script passed DRC and LVS. When the Miller-share device
+shrank to 100 um the pull-up row above the PMOS row moved with the row's centre and its PB pin
+met VDD; the row keeps its former length now.
+
+**Latch-up and wide-line spacing.** `layout/rules.py` measures, on each drawn block, the largest
+distance from NMOS N+ Activ to a substrate tie (LU.b, at most 20 um) and the least space beside
+Metal1 and Metal2 lines wider than 0.3/0.39 um and 10 um (M1.e, M1.f, M2.e, M2.f). The farthest
+NMOS Activ is 7.7 um from a tie (divider); no block has a line wider than 10 um.
