@@ -8,7 +8,7 @@ slow, accurate error-amplifier loop sets the DC output, and a comparator-driven 
 only on large load steps.
 
 This is the third transistor cut. It is not signed off. From a 10 us supply ramp it reaches
-regulation at typical and holds the 0 to 4 mA step within 88 mV (function_tt, met), its DC error
+regulation at typical and holds the 0 to 4 mA step within 89 mV (function_tt, met), its DC error
 is 0.26 % at typical and 0.24 % at slow_cold, and its loop margins are 67 to 111 deg where they
 could be read. It misses the start-up rows (the output follows the supply ramp before the error
 amplifier has headroom), the 4 to 0.5 mA edge, PSRR, and the no-load output at fast_hot. Five
@@ -54,22 +54,21 @@ not built. Every open row is listed in `signoff/pending`.
 
 Figures from one full run of `signoff run signoff/kahvi-rail.toml` on the schematic netlists at
 typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), with
-five fixed-seed mismatch samples where the row asks for them (eight for trim). The loop figures
-marked "scratch" come from plain ngspice runs of the committed loop deck at that corner, made after
-the full run when the deck's operating-point seeding changed. Every transient bench starts from a
+five fixed-seed mismatch samples where the row asks for them (eight for trim), as the CI run on a
+clean clone of the commit before this README printed them. Every transient bench starts from a
 10 us supply ramp and checks that OUT is idle before its event. "No value" means the bench stopped
 with an error, which counts as a failure; the reasons, read from run logs and waveforms, are in
 `signoff/pending`.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_tt | at most 120 mV | 88.4 mV | typical | schematic | met |
+| function_tt | at most 120 mV | 88.6 mV | typical | schematic | met |
 | iq | at most 60 uA | 50.7 uA | typical | schematic | met |
 | undershoot | at most 120 mV | 666 mV; typical 88-237 mV, two typical samples and fast_hot not idle | slow_cold | schematic | missed |
 | overshoot | at most 80 mV | 528 mV; typical 386-396 mV; no value at fast_hot | slow_cold | schematic | missed |
 | settle | at most 150 ns | 954 ns; typical 718-871 ns; no value at fast_hot | slow_cold | schematic | missed |
-| pm_noload | at least 45 deg | 67.4 deg typical, 72.9 deg slow_cold (scratch); no value at fast_hot (OUT 0.887 V at no load) | fast_hot | schematic | missed |
-| pm_4ma | at least 45 deg | 95.5 deg at fast_hot; 111.1 typical, 104.9 slow_cold (scratch) | fast_hot | schematic | see pending |
+| pm_noload | at least 45 deg | 67.4 deg typical, 72.9 deg slow_cold; no value at fast_hot (OUT 0.887 V at no load) | fast_hot | schematic | missed |
+| pm_4ma | at least 45 deg | 104.9 deg slow_cold, 111.1 typical; no value at fast_hot (the bench fails on its no-load part) | fast_hot | schematic | missed |
 | psrr | at least 18 dB | -14.2 dB; -10.1 typical, -10.4 fast_hot | slow_cold | schematic | missed |
 | trim | at most 1.0 % | no value (runs capped at 1 minute) | all | schematic | missed |
 | untrimmed (stretch) | reported | no value | all | schematic | printed only |
@@ -82,11 +81,12 @@ with an error, which counts as a failure; the reasons, read from run logs and wa
 | trim_stretch | at most 0.5 % | no value | | schematic | printed only |
 | model_agreement_mv (goal) | at most 15 mV | model not built | typical | model | open |
 
-Planted faults: `sink_switch_narrow` (the sink switch at a tenth of its width) is aimed at
-function_tt; `lead_to_vss` (the trip comparator's lead returned to VSS) raised the undershoot to
-119.9 mV, under its 120 mV row, so it is a listed miss; `swapped_ea_inputs` is aimed at pm_4ma;
-`no_well_ties` (the pass device drawn without its NWell ties) is caught by DRC (LU.a). Their
-outcome in the last CI run is in `signoff/pending` and the closing record of that run.
+Planted faults: `cmp_tail_wide` (the trip comparator's input tail ten times wide) is aimed at
+iq (caught: 191 uA in a scratch run at typical); `no_well_ties` (the pass device drawn without its NWell
+ties) is caught by DRC (LU.a). Two are listed misses: `lead_to_vss` (the trip comparator's lead
+returned to VSS) raises the undershoot to 119.9 mV and `sink_switch_narrow` (the sink switch at a
+tenth of its width) to 96.2 mV, both under the 120 mV row. `swapped_ea_inputs` cannot be judged
+while pm_4ma has no value at fast_hot.
 
 Drawn blocks, each in its own configuration (`signoff/BLOCK.toml`; the overshoot comparator's is
 `cmpo_layout.toml`), with zero DRC errors, an LVS match and capacitance extraction; the row is
@@ -100,8 +100,7 @@ measured on the extracted netlist:
 | cmpo | 61.7 x 24.4 | OVR delay at 20 mV/ns, at most 3 ns | 0.92, 1.87, 0.91 ns |
 | sinkclamp | 61.8 x 59.2 | sink current with GATE 0.2 V below VDD, at least 1 mA | 5.52, 9.47, 1.42 mA |
 
-Figures of the drawn blocks are from the helper runs of each configuration as recorded in the
-design notes; `make layout-rules` measures LU.b (farthest NMOS Activ 7.7 um from a substrate tie,
+Figures of the drawn blocks are from runs of each configuration; `make layout-rules` measures LU.b (farthest NMOS Activ 7.7 um from a substrate tie,
 at most 20 um) and the Metal1 and Metal2 wide-line spacing (no line wider than 10 um; M1.e and M2.e
 met) on the five blocks. Pictures: `doc/layout-*.png`.
 
