@@ -3,14 +3,15 @@
 CONFIG := signoff/kahvi-rail.toml
 TCLSH ?= tclsh
 
-.PHONY: sim check test signoff ratios step-codes layout layout-png layout-rules clean
+.PHONY: sim check test signoff ratios step-codes crossings mismatch-blocks plots layout layout-png layout-rules clean
 
 # Run the load step at the typical corner and print its figures.
 sim:
 	signoff sim $(CONFIG) step --corner typical
 
 # Draw the blocks of the core from their KLayout scripts into build/gds.
-LAYOUTS := pass div cmp cmpo sinkclamp
+BLOCK_LAYOUTS := pass div cmp cmpo sinkclamp
+LAYOUTS := $(BLOCK_LAYOUTS) core
 KLAYOUT ?= klayout
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -19,6 +20,9 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $<
+
+# The core places its blocks from their GDS.
+build/gds/core.gds: $(BLOCK_LAYOUTS:%=build/gds/%.gds)
 
 # Measure latch-up tie distance (LU.b) and wide-line spacing (Metal1, Metal2) on the drawn blocks.
 layout-rules: layout
@@ -48,6 +52,20 @@ trim/ratios.tcl: circuit/div.spice trim/make_ratios.tcl
 # Run the load step at trim codes 0 and 15 at slow_cold (design review R6); record the result.
 step-codes:
 	$(TCLSH) scripts/step_codes.tcl
+
+# Run each block's bench at the corner crossings and record the results in doc/corner-crossings.md.
+crossings:
+	$(TCLSH) scripts/crossings.tcl
+
+# Run the two comparators' benches over five mismatch samples at typical; print their spread.
+mismatch-blocks:
+	signoff sim $(CONFIG) cmp --corner typical --samples 5 -j 2 --out build/mismatch/cmp
+	signoff sim $(CONFIG) cmpo --corner typical --samples 5 -j 2 --out build/mismatch/cmpo
+
+# Run the benches at typical on the schematic and draw the datasheet plots into doc/.
+plots:
+	command -v gnuplot >/dev/null || (apt-get update -q && apt-get install -y -q gnuplot-nox)
+	$(TCLSH) scripts/plots.tcl
 
 clean:
 	rm -rf build

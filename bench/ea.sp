@@ -3,7 +3,7 @@
 * slow loop at code 8: no comparator, sink or clamp
 xbias vdd 0 en ibias pb enb bias
 xea vdd 0 fb vrefs pb tail boost x ea_out ea
-xsf vdd 0 ea_out gate pb sf
+xsf vdd 0 ea_out gate pb en sf
 xpass vdd 0 gate out tail ea_out iso icl pass
 xdiv out 0 fc fb fo t3 t0 t0 t0 div
 xcout out 0 cout

@@ -176,12 +176,12 @@ foreach run 1 2 3
     * voltage injection, then current injection
     alter @vprobe[acmag] = 1
     alter @iprobe[acmag] = 0
-    ac dec 40 10 1g
+    ac dec 40 0.01 1g
     let tv = -v(fbd) / v(fbe)
     set vplot = $curplot
     alter @vprobe[acmag] = 0
     alter @iprobe[acmag] = 1
-    ac dec 40 10 1g
+    ac dec 40 0.01 1g
     let tv = {$vplot}.tv
     let ti = (1 + i(vprobe)) / (-i(vprobe))
 
@@ -196,7 +196,7 @@ foreach run 1 2 3
     let ph0 = ph[0]
     let g0 = gdb[0]
     if abs(ph0) > 45
-      echo "Error: loop bench, at $at the loop gain at 10 Hz is $&g0 dB at $&ph0 deg, so the opened loop is not negative feedback and has no margins"
+      echo "Error: loop bench, at $at the loop gain at 10 mHz is $&g0 dB at $&ph0 deg, so the opened loop is not negative feedback and has no margins"
       set failed = 1
       set bad = 1
     end
@@ -241,7 +241,7 @@ foreach run 1 2 3
 
     * report, or fail when the loop never crosses unity gain
     if ncross = 0
-      echo "Error: loop bench, no unity-gain crossing between 10 Hz and 1 GHz at $at"
+      echo "Error: loop bench, no unity-gain crossing between 10 mHz and 1 GHz at $at"
       set failed = 1
       set bad = 1
     end

@@ -8,10 +8,16 @@ ib 0 nb 1u
 rib nb 0 100meg
 
 * soft start with an ammeter in its supply, READY loaded by the gating devices and wire
-xss vdds 0 vref en enb nb vrefs ready readyb softstart
+xss vdds 0 vref en enb nb vrefs ready readyb xea eaout softstart
 vidd vdd vdds 0
 cready ready 0 100f
 creadyb readyb 0 20f
+
+* the ea's X and EA_OUT as held nodes: a mirror-like pull-up on X, a load-like pull-down on EA_OUT
+rxea vdds xea 10meg
+cxea xea 0 10p
+reaout eaout 0 10meg
+ceaout eaout 0 10p
 
 * supply ramped up in 10 us, the reference following it to 0.6 V as an on-chip one would
 vsup vdd 0 pwl(0 0 10u {vdd})

@@ -23,9 +23,11 @@ ib 0 ibias 1u
 rib ibias 0 100meg
 ren vdd en 1k
 
-* load: NMOS mirror 1:10 fed from a PWL reference with 10 ns edges, at 40 and 41 us
-.param t1=40u t2=41u t3=42u
-iref vdd lref pwl(0 0 {t1} 0 {t1+10n} 400u {t2} 400u {t2+10n} 50u {t3} 50u)
+* load: NMOS mirror 1:10 fed from a PWL reference with 10 ns edges: 0 to 4 mA at 40 us, to
+* 0.5 mA at 41 us, then 0.5 to 2 mA at 42 us, 2 to 4 mA at 43 us and 4 to 2 mA at 44 us
+.param t1=40u t2=41u t3=42u t4=43u t5=44u t6=45u
+iref vdd lref pwl(0 0 {t1} 0 {t1+10n} 400u {t2} 400u {t2+10n} 50u {t3} 50u {t3+10n} 200u
++ {t4} 200u {t4+10n} 400u {t5} 400u {t5+10n} 200u {t6} 200u)
 xld lref lref 0 0 sg13_lv_nmos w=4u l=0.5u
 xlo1 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
 xlo2 lm lref 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -43,9 +45,9 @@ vload out lm 0
 .control
 set num_threads=1
 save v(out) i(vload) v(xdut.xcore.trip) v(xdut.xcore.ovr) v(xdut.xcore.ea_out) v(vdd)
-tran 50p 42u 0 0.5n
+tran 50p 45u 0 0.5n
 let tend = time[length(time) - 1]
-if tend < 42u * 0.999
+if tend < 45u * 0.999
   echo "Error: step bench, the transient stopped at $&tend s"
   quit 1
 end
@@ -54,6 +56,15 @@ end
 let t1 = 40u
 let t2 = 41u
 let t3 = 42u
+let t4 = 43u
+let t5 = 44u
+let t6 = 45u
+let t4_e = t4 - 10n
+let t5_e = t5 - 10n
+let t6_e = t6 - 10n
+let t4_w = t4 - 0.1u
+let t5_w = t5 - 0.1u
+let t6_w = t6 - 0.1u
 let t1_h = t1 + 0.5u
 let t2_e = t2 - 10n
 let t2_h = t2 + 0.5u
@@ -175,6 +186,47 @@ let trips_fall = mean(tr_up and w2) * nn
 let clamps_rise = mean(cl_up and w1) * nn
 let clamps_fall = mean(cl_up and w2) * nn
 
+
+* the 2 to 4 mA and 4 to 2 mA edges, from the 2 mA state reached after 42 us
+let v_m2 = -1
+let v_m4 = -1
+let v_m2b = -1
+let v_min2 = -1
+let v_max2 = -1
+meas tran v_m2 avg v(out) from=$&t4_w to=$&t4_e > /dev/null
+meas tran v_m4 avg v(out) from=$&t5_w to=$&t5_e > /dev/null
+meas tran v_m2b avg v(out) from=$&t6_w to=$&t6_e > /dev/null
+meas tran v_min2 min v(out) from=$&t4 to=$&t5 > /dev/null
+meas tran v_max2 max v(out) from=$&t5 to=$&t6 > /dev/null
+if (v_m2 = -1) or (v_m4 = -1) or (v_m2b = -1) or (v_min2 = -1) or (v_max2 = -1)
+  echo "Error: step bench, a level around the 2 to 4 mA edges was not measured"
+  quit 1
+end
+let dev_m4 = abs(v(out) - v_m4) / v_m4
+let dev_m2 = abs(v(out) - v_m2b) / v_m2b
+let d_m4 = -1
+let d_m2 = -1
+meas tran d_m4 max dev_m4 from=$&t4 to=$&t5_e > /dev/null
+meas tran d_m2 max dev_m2 from=$&t5 to=$&t6_e > /dev/null
+if (d_m4 = -1) or (d_m2 = -1)
+  echo "Error: step bench, the settling band of the 2 to 4 mA edges was not measured"
+  quit 1
+end
+let t_out_m4 = t4
+let t_out_m2 = t5
+if d_m4 >= 0.01
+  let t_out_m4 = -1
+  meas tran t_out_m4 when dev_m4=0.01 cross=last from=$&t4 to=$&t5_e > /dev/null
+end
+if d_m2 >= 0.01
+  let t_out_m2 = -1
+  meas tran t_out_m2 when dev_m2=0.01 cross=last from=$&t5 to=$&t6_e > /dev/null
+end
+if (t_out_m4 = -1) or (t_out_m2 = -1)
+  echo "Error: step bench, no crossing of the 1 % band found on the 2 to 4 mA edges"
+  quit 1
+end
+
 * report
 let load_ma = load_hi * 1000
 let load_low_ma = load_lo * 1000
@@ -182,9 +234,27 @@ let undershoot_mv = (v_pre - v_min) * 1000
 let overshoot_mv = (v_max - v_hi) * 1000
 let settle_rise_ns = (t_out_hi - t1) * 1e9
 let settle_fall_ns = (t_out_lo - t2) * 1e9
+let undershoot_0to4_mv = undershoot_mv
+let overshoot_4to05_mv = overshoot_mv
+let undershoot_2to4_mv = (v_m2 - v_min2) * 1000
+let overshoot_4to2_mv = (v_max2 - v_m4) * 1000
+let settle_2to4_ns = (t_out_m4 - t4) * 1e9
+let settle_4to2_ns = (t_out_m2 - t5) * 1e9
+if undershoot_2to4_mv > undershoot_mv
+  let undershoot_mv = undershoot_2to4_mv
+end
+if overshoot_4to2_mv > overshoot_mv
+  let overshoot_mv = overshoot_4to2_mv
+end
 let settle_ns = settle_rise_ns
 if settle_fall_ns > settle_ns
   let settle_ns = settle_fall_ns
+end
+if settle_2to4_ns > settle_ns
+  let settle_ns = settle_2to4_ns
+end
+if settle_4to2_ns > settle_ns
+  let settle_ns = settle_4to2_ns
 end
 let vout_v = v_pre
 echo "load_ma = $&load_ma"
@@ -193,9 +263,25 @@ echo "vout_v = $&vout_v"
 echo "idle_pp_mv = $&idle_mv"
 echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
-echo "settle_ns = $&settle_ns"
+
+* A settling time counts only where the level it settles to is within 1 % of the regulated
+* output before the step; otherwise OUT has not come back inside the window, and no settling
+* figure is printed.
+let back = (abs(v_hi - v_pre) < 0.01 * v_pre) and (abs(v_lo - v_pre) < 0.01 * v_pre)
+let back = back and (abs(v_m4 - v_pre) < 0.01 * v_pre) and (abs(v_m2b - v_pre) < 0.01 * v_pre)
+if back
+  echo "settle_ns = $&settle_ns"
+else
+  echo "OUT is not back within 1 % of its regulated level $&v_pre V at the end of every 1 us window: $&v_hi V, $&v_lo V, $&v_m4 V and $&v_m2b V, so settle_ns is not given"
+end
 echo "settle_rise_ns = $&settle_rise_ns"
 echo "settle_fall_ns = $&settle_fall_ns"
+echo "undershoot_0to4_mv = $&undershoot_0to4_mv"
+echo "undershoot_2to4_mv = $&undershoot_2to4_mv"
+echo "overshoot_4to05_mv = $&overshoot_4to05_mv"
+echo "overshoot_4to2_mv = $&overshoot_4to2_mv"
+echo "settle_2to4_ns = $&settle_2to4_ns"
+echo "settle_4to2_ns = $&settle_4to2_ns"
 if (t_ea_hi > 0) and (t_ea_lo > 0)
   let ea_settle_rise_ns = (t_ea_hi - t1) * 1e9
   let ea_settle_fall_ns = (t_ea_lo - t2) * 1e9

@@ -11,9 +11,9 @@ xcore VDD VSS VREF IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0 OUT FB FB kahvi_rail_loop
 
 * bias, soft start and the slow loop
 xbias VDD VSS EN IBIAS PB ENB bias
-xss VDD VSS VREF EN ENB IBIAS VREFS READY READYB softstart
+xss VDD VSS VREF EN ENB IBIAS VREFS READY READYB X EA_OUT softstart
 xea VDD VSS FBE VREFS PB TAIL READYB X EA_OUT ea
-xsf VDD VSS EA_OUT GATE PB sf
+xsf VDD VSS EA_OUT GATE PB EN sf
 xpass VDD VSS GATE OUT TAIL EA_OUT ISO ICL pass
 
 * fast path: trip below target, overshoot above it

@@ -17,7 +17,9 @@ xsw sd TRIP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4
 * Miller charge: a quarter of the pull lands on X, so EA_OUT follows GATE down. At 200 um it
 * dragged EA_OUT 0.1 V on a 0.5 mA step at 4 mA, and sink and clamp then took turns for good.
 xmx xd g2 GATE VDD sg13_lv_pmos w=100u l=0.13u ng=10
-xxw xd tripb X VDD sg13_lv_pmos w=20u l=0.13u ng=2
+* The switch is 0.5 um long: at 0.13 um it leaked 12 nA into X at 85 C, a third of the ea's
+* no-load tail, and held X up against the mirror.
+xxw xd tripb X VDD sg13_lv_pmos w=20u l=0.5u ng=2
 xtip tripb TRIP VDD VDD sg13_lv_pmos w=2u l=0.13u
 xtin tripb TRIP VSS VSS sg13_lv_nmos w=1u l=0.13u
 

@@ -1,5 +1,5 @@
 * kahvi-rail soft start
-.subckt softstart VDD VSS VREF EN ENB NB VREFS READY READYB
+.subckt softstart VDD VSS VREF EN ENB NB VREFS READY READYB XEA EA_OUT
 
 * filter the reference, 2 us
 * 1360 ohm/sq, 147 squares
@@ -7,12 +7,36 @@ xr VREF VREFS VSS rhigh w=0.5u l=73.5u b=0 m=1
 * 10 pF, 4444 um2
 xc VREFS VSS cap_cmim w=66.7u l=66.7u
 
-* reset VREFS while EN is low
-* Two switches in series, their midpoint held at VDD while EN is high. A single switch
+* sense supply headroom
+* S rises once VDD is a PMOS Vsg above VREF at 25 nA in 2u/2u, about twenty times the ea pair's current
+* density, so the pair and its tail have room before VREFS is let go.
+xdp S VREF VDD VDD sg13_lv_pmos w=2u l=2u
+xdn S NB VSS VSS sg13_lv_nmos w=0.15u l=6u
+xdip SB S VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xdin SB S VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xdop OK SB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xdon OK SB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* hold while EN is low or the supply is short
+xhp1 HOLD EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xhp2 HOLD OK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xhn1 HOLD EN HM VSS sg13_lv_nmos w=0.3u l=0.13u
+xhn2 HM OK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* reset VREFS during hold
+* Two switches in series, their midpoint held at VDD otherwise. A single switch
 * leaks about 1 nA at fast_hot, which is 0.17 mV across the 200 kOhm.
-xrst1 VREFS ENB R VSS sg13_lv_nmos w=1u l=0.13u
-xrst2 R ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
-xrsth R ENB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xrst1 VREFS HOLD R VSS sg13_lv_nmos w=1u l=0.13u
+xrst2 R HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u
+xrsth R HOLD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* hold the ea's X at VSS
+* Without it the pair has no headroom during the ramp, X rises with EA_OUT through the Miller
+* capacitor, the pass turns on and OUT follows the supply to the top.
+xxh XEA HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* hold EA_OUT at VDD while disabled, since PB then no longer feeds its load
+xeh EA_OUT EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * compare VREFS with VREF, 250 nA tail
 * Six fingers on VREFS against three on VREF put the trip n*UT*ln(2), about 3 % of VREF,

@@ -92,12 +92,15 @@ are in the design notes. The figures of the full ``signoff run`` are in the READ
      - cmp bench drives FC through the loaded divider: trip depth 66.4 mV on OUT.
    * - R8. The regulator has two states and start-up picks the cycling one.
      - High
-     - Every transient bench starts from the supply ramp and checks the idle state first. From
-       the ramp at typical the regulator now reaches regulation at about 30 us: OUT follows the
-       supply to 1.2 V while the ea has no headroom, comes down as the ea slews, and one TRIP
-       near 23 us is followed by a slow return. Three attempts at a clean start-up are in the
-       design notes. Open.
-     - step bench idle check: 0.37 mV peak to peak over 39 to 40 us; startup bench as R7.
+     - Every transient bench starts from the supply ramp and checks the idle state first. The
+       soft start now holds the ea's X and VREFS at VSS until a PMOS sees VDD a Vsg above VREF,
+       and while EN is low, when GATE and EA_OUT are also pulled to VDD. The pass stays off
+       through the ramp instead of following the supply to 1.2 V. The no-load ea still takes
+       about 4 us to bring EA_OUT down after the release, and OUT overshoots to 1.14 V. Eleven
+       attempts are in the design notes. Open.
+     - startup deck with waveforms saved (scratch, design notes): settled after 27.0, 27.4 and
+       27.0 us at typical, fast_hot and slow_cold (36.4 and 28.4 us before at typical and
+       fast_hot); step bench idle check.
    * - R9. The fast path acts 4 ns late and then does not let go.
      - High
      - Faster comparator with a lead; target sink. One TRIP pulse a rising edge is not reached.
@@ -142,9 +145,10 @@ are in the design notes. The figures of the full ``signoff run`` are in the READ
      - psrr bench, as R10.
    * - R17. The soft start is run by the fast path again.
      - High
-     - The ready detector holds TRIP and OVR low and ends the ea's start-up boost. The ea still
-       cannot take the start-up (R8). Open.
-     - startup bench: stops before its pulse counts at every corner.
+     - The ready detector holds TRIP and OVR low and ends the ea's start-up boost; the hold of
+       R8 keeps the pass off until the supply has headroom. The ea still cannot take the
+       start-up, and after a re-enable OUT is 0.90 to 0.93 V at 56 to 60 us (R8). Open.
+     - startup bench: stops on its regulation check at typical and slow_cold.
    * - C6. Sink and clamp hold a limit cycle at 4 mA with no load edge at all.
      - High
      - Found in this round with a probe at 4 mA (0.5 mA, 300 ns kick): with the 70 uA clamp and
@@ -160,6 +164,14 @@ are in the design notes. The figures of the full ``signoff run`` are in the READ
      - psrr bench as R10.
    * - C8. At fast_hot, no load, OUT rests at 0.887 V.
      - High
-     - Leakage into X and through the ea's second stage at 85 C tops EA_OUT out at 1.07 V. Five
-       variants tried (design notes); the two that fixed it unsettled the typical start-up. Open.
-     - dc bench at fast_hot: 10.8 %.
+     - The sink's X-lift switch leaked 12 nA into X; it is now 0.5 um long, and OUT rests at
+       0.855 V. The second stage's own leakage still tops EA_OUT out. A narrower second stage
+       broke the slow_cold 4 mA headroom and a stronger load source moved X off d1 (design
+       notes). Open.
+     - dc bench at fast_hot.
+   * - C9. The swapped_ea_inputs fault patch no longer applied after the pass block got its VSS
+       port, so its run tested nothing.
+     - Medium
+     - The patch was made again from the current top level; ``git apply --check`` on every
+       fault patch is part of reading a change.
+     - faults in the regulator's signoff run.

@@ -4,7 +4,7 @@ import os
 import sys
 import pya
 
-BLOCKS = ["pass", "div", "cmp", "cmpo", "sinkclamp"]
+BLOCKS = ["pass", "div", "cmp", "cmpo", "sinkclamp", "core"]
 GDS = "build/gds/{}.gds"
 
 # kit layers (layer, datatype)

@@ -412,6 +412,60 @@ pass current) when the soft start begins, and the no-load ea cannot slew it ther
 EA_OUT from a replica of the pass and follower is the next thing to try. After a re-enable OUT is
 still 35 to 40 mV high at 60 us, decaying through the bleed.
 
+### Fourth round
+
+These attempts were scratch copies of the start-up deck with OUT, GATE, EA_OUT, X, TRIP, OVR,
+VREFS, READY and the hold signal saved, run at typical unless said otherwise. Settling is the last
+exit from the 1 % band before the EN pulse, and the peak is taken over the same span.
+
+6. **Hold until the supply has headroom (kept).** A PMOS in the soft start, gate at VREF, turns
+   on once VDD is a Vsg above VREF. Until then, and while EN is low, HOLD keeps the ea's X at
+   VSS and VREFS at VSS, the follower pulls GATE to VDD while EN is low, and EA_OUT is pulled to
+   VDD while EN is low. The pass now stays off through the ramp: OUT no longer follows the supply
+   to 1.2 V. HOLD falls at 7.8 us (VDD 0.93 V). The ea then takes about 4 us to bring EA_OUT
+   down from VDD to where the pass conducts, by which time VREFS is at 90 %, and OUT overshoots
+   to 1.14 V. Settling is 27.0 us at typical, 27.4 us at fast_hot and 27.0 us at slow_cold
+   (36.4 and 28.4 us before), with a 371 mV peak at typical.
+7. **EA_OUT clamped near its no-load level during hold.** A replica chain (1/2000 pass device,
+   follower and clamp device on 10 nA) set a PMOS clamp on EA_OUT. At release VDD was still
+   rising, EA_OUT sat below its level for the final supply, and the ea wound up while the pass
+   turned on: 36 us. Not kept.
+8. **A 0.4 mA start-up load on OUT until READY.** With the load the loop runs in its fast 0.5 mA
+   state, and OUT followed VREFS to within 20 mV by READY (13.8 us). Its removal, fading over
+   about 3 us, was faster than the no-load ea can follow: OUT rose to 1.18 V and settled at
+   33 us. Not kept.
+9. **A 2 uA start-up tail boost with attempt 7.** 22.3, 23.8 and 26.7 us at typical, fast_hot and
+   slow_cold with a 384 mV peak at typical, and the boosted loop rang near 0.5 MHz during the
+   soft start. No row met, so not kept.
+10. **READY from FB, latched, and an overshoot drag on X.** READY taken from FB within 3 % of
+    VREF and latched until EN falls; while OVR is high, X pulled down by four times a 1/200 pass
+    copy, at most 3 uA. OUT still overshot to 1.19 V before READY, and afterwards the drag lifted
+    EA_OUT until OUT fell to the trip, where each TRIP lifted OUT by 0.4 V again: a 1.2 us
+    sawtooth from 0.75 to 1.15 V for the rest of the run. Not kept.
+11. **OVR lifting EA_OUT with 10 uA.** The second stage's Miller loop absorbed current put into
+    EA_OUT, which then rose 15 mV/us. Current must go into X to move EA_OUT. Not kept.
+
+The cause common to attempts 6 to 11 is the no-load ea. It slews EA_OUT at 10 to 100 mV/us (a
+22 nA tail on 10 pF, and a rising edge held to the 0.4 uA that pulls EA_OUT up), while the pass
+goes from off to hundreds of microamperes over 0.15 V of GATE. The fast path does not help at no
+load: a TRIP pulls GATE to its 4 mA level, the follower restores GATE with 4 uA on several
+picofarads, and OUT is lifted about 0.4 V each time (the R8 sawtooth). Meeting 20 us needs an ea
+whose large-signal current at no load is two orders above its tail, or a sink scaled to the load
+at the moment of the trip. The re-enable is not mended by any of these: OUT is 0.90 to 0.93 V at
+56-60 us in every variant.
+
+**No-load output high at fast_hot (function row), again.** Operating points read at 44 us of a
+no-load run at fast_hot showed the second-stage NMOS (48/4) sinking 0.60 uA with X at 17 mV,
+against 0.39 uA from the load source and 0.21 uA from the 1/100 pass copy, so EA_OUT stopped at
+1.07 V. X could not fall further because the sink's X-lift switch (20/0.13) leaked 12 nA into it
+against the mirror's 25 nA. The switch is now 0.5 um long (0.8 nA), which brings OUT to 0.855 V.
+Three ways to the rest were tried. A 24/4 second stage gave 0.816 V at fast_hot and a figure for
+the step there (96.6 mV), but at slow_cold and 4 mA EA_OUT then reached its floor (0.074 V) with
+GATE 14 mV short, the pass gave 3.82 mA and OUT fell to 0.566 V with TRIP held high (the headroom
+of R3). A load source of 2u/2u or 4u/2u gave 0.825 and 0.810 V, but it puts X above d1 at no
+load, and the opened loop at typical then had a phase of -180 deg at 10 mHz (positive feedback at
+DC), while slow_cold no longer settled at no load. Neither was kept. The row stays open at 6.9 %.
+
 ## Layout
 
 Each drawn block is a KLayout script of the kit's PCells with its sizes in a table at its top, and
@@ -442,6 +496,24 @@ keeping the capacitor plates off the second stage gave 0.92 ns (0.57 ns on the s
 **Sink and clamp.** The first cut of the script passed DRC and LVS. When the Miller-share device
 shrank to 100 um the pull-up row above the PMOS row moved with the row's centre and its PB pin
 met VDD; the row keeps its former length now.
+
+**Core.** The core places the five blocks from their GDS and wires FC, FO, TRIP, OVR, GATE,
+ICL, ISO and OUT between them (224.6 x 144.3 um). The first VDD label was placed from the corner
+of the pass block's outline, which includes its filter capacitor's plate, so it landed on no metal:
+DRC flagged the pin and LVS split VDD from the pass device's well. Labels now sit on each block's
+own label points, snapped to the 5 nm grid (the pin boxes were off it). Port points read as
+vectors ignored the block offsets, so every route moved until they were converted to points. OVR
+was boxed in under cmpo's capacitor and between Metal4 trunks, and now drops in Metal4 before it
+turns west. An area row alone is refused by signoff, so the core's configuration has one bench
+row, the OUT level at which TRIP rises through the drawn FC tap and line (752 mV at typical).
+
+**Extracted core in the load step.** A scratch step run at typical with the core's extracted
+netlist in place of the five schematic blocks and their estimated wire loads gave 110.3 mV of
+undershoot (88.6 mV on the schematic), 389.9 mV of overshoot and 759 ns of settling. GATE carries
+about 297 fF of wire against the 100 fF estimate, and TRIP and OVR couple by about 9 fF. The run
+took 16 minutes on one core (622 transistors, 400 of them pass fingers, and 1523 capacitors),
+against under 3 minutes for the schematic, so the regulator's configuration still simulates the
+schematic (pending list).
 
 **Latch-up and wide-line spacing.** `layout/rules.py` measures, on each drawn block, the largest
 distance from NMOS N+ Activ to a substrate tie (LU.b, at most 20 um) and the least space beside
