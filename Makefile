@@ -3,7 +3,7 @@
 CONFIG := signoff/kahvi-rail.toml
 TCLSH ?= tclsh
 
-.PHONY: sim check test signoff ratios step-codes crossings mismatch-blocks plots layout layout-png layout-rules clean
+.PHONY: sim check test signoff ratios step-codes crossings mismatch-blocks plots model layout layout-png layout-rules clean
 
 # Run the load step at the typical corner and print its figures.
 sim:
@@ -39,6 +39,7 @@ check:
 
 test:
 	$(TCLSH) tests/trim.test
+	$(TCLSH) tests/model.test
 
 signoff:
 	signoff run $(CONFIG)
@@ -61,6 +62,10 @@ crossings:
 mismatch-blocks:
 	signoff sim $(CONFIG) cmp --corner typical --samples 5 -j 2 --out build/mismatch/cmp
 	signoff sim $(CONFIG) cmpo --corner typical --samples 5 -j 2 --out build/mismatch/cmpo
+
+# Extract the model's parameters from block runs at typical and run its load step in Icarus.
+model:
+	signoff sim $(CONFIG) model --corner typical
 
 # Run the benches at typical on the schematic and draw the datasheet plots into doc/.
 plots:

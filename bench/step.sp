@@ -267,8 +267,8 @@ echo "overshoot_mv = $&overshoot_mv"
 * A settling time counts only where the level it settles to is within 1 % of the regulated
 * output before the step; otherwise OUT has not come back inside the window, and no settling
 * figure is printed.
-let back = (abs(v_hi - v_pre) < 0.01 * v_pre) and (abs(v_lo - v_pre) < 0.01 * v_pre)
-let back = back and (abs(v_m4 - v_pre) < 0.01 * v_pre) and (abs(v_m2b - v_pre) < 0.01 * v_pre)
+let back = (abs(v_hi - v_pre) lt 0.01 * v_pre) and (abs(v_lo - v_pre) lt 0.01 * v_pre)
+let back = back and (abs(v_m4 - v_pre) lt 0.01 * v_pre) and (abs(v_m2b - v_pre) lt 0.01 * v_pre)
 if back
   echo "settle_ns = $&settle_ns"
 else

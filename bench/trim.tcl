@@ -2,6 +2,7 @@
 
 set trim_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $trim_root trim pick_code.tcl]
+source [file join $trim_root bench spice.tcl]
 
 set trim_target 0.8
 
@@ -74,46 +75,10 @@ proc log_faults {log} {
     return $faults
 }
 
-# Start-up file for ngspice, for runs outside signoff.
-proc spice_init {folder} {
-    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set lines [list "set num_threads=1"]
-    foreach name {psp103 psp103_nqs r3_cmc mosvar} {
-        set path [file join $kit $name.osdi]
-        if {![file exists $path]} {
-            error "missing $path"
-        }
-        lappend lines "osdi $path"
-    }
-    set file [open [file join $folder .spiceinit] w]
-    puts $file [join $lines \n]
-    close $file
-}
-
 # Run one deck in a folder and return its measures.
 # A deck must run exactly one analysis, at the temperature it asks for.
 proc run_deck {folder name lines temp measures} {
-    set deck [file join $folder $name.sp]
-    set file [open $deck w]
-    puts $file [join $lines \n]
-    close $file
-
-    # use the start-up file that signoff wrote, else one of our own
-    set own [expr {![info exists ::env(SPICE_USERINIT_DIR)]}]
-    if {$own} {
-        spice_init $folder
-        set ::env(SPICE_USERINIT_DIR) $folder
-    }
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $name.sp 2>@1} log]
-    cd $here
-    if {$own} {
-        unset ::env(SPICE_USERINIT_DIR)
-    }
-    set file [open [file join $folder $name.log] w]
-    puts $file $log
-    close $file
+    lassign [spice_run $folder $name $lines] failed log
 
     set faults [log_faults $log]
     if {[llength $faults] > 0} {

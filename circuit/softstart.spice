@@ -1,10 +1,10 @@
 * kahvi-rail soft start
 .subckt softstart VDD VSS VREF EN ENB NB VREFS READY READYB XEA EA_OUT
 
-* filter the reference, 2 us
+* filter the reference, about 1.5 us
 * 1360 ohm/sq, 147 squares
 xr VREF VREFS VSS rhigh w=0.5u l=73.5u b=0 m=1
-* 10 pF, 4444 um2
+* 6.7 pF, 4444 um2
 xc VREFS VSS cap_cmim w=66.7u l=66.7u
 
 * sense supply headroom

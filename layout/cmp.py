@@ -1,6 +1,13 @@
 # Trip comparator layout
+
+import functools
 import os
-import pya
+import sys
+
+# Import the shared helpers from this folder without leaving bytecode in the checkout.
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import CombMos, Drawing, picture  # noqa: E402
 
 # device sizes, exactly as in circuit/cmp.spice
 MOS = {
@@ -49,160 +56,11 @@ NETS = {
     "xq4": ("on", "n", "VDD"), "xq5": ("on", "n", "VSS"), "xq6": ("u", "on", "VDD"),
 }
 
-LAYER = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0),
-}
-LABEL = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
-        ("Metal4", "Metal5"): "Via4", ("Metal5", "TopMetal1"): "TopVia1"}
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("cmp")
-drawn = {}
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def box(layer, x1, y1, x2, y2, net=None):
-    shape = pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
-    top.shapes(layout.layer(*LAYER[layer])).insert(shape)
-    if net is not None:
-        drawn.setdefault((layer, net), pya.Region()).insert(shape)
-
-
-def square(layer, x, y, half, net=None):
-    box(layer, x - half, y - half, x + half, y + half, net)
-
-
-def stack(x, y, low, high, net, pad=0.2):
-    """Vias from metal low up to metal high at (x, y), with pads on the metals between."""
-    first, last = METALS.index(low), METALS.index(high)
-    for index in range(first, last):
-        lower, upper = METALS[index], METALS[index + 1]
-        cut = CUTS[lower, upper]
-        if cut == "TopVia1":
-            square(cut, x, y, 0.21)
-        else:
-            square(cut, x, y, 0.095)
-        if index + 1 < last:
-            square(upper, x, y, 0.6 if upper == "Metal5" else pad, net)
-
-
-def place(cell, x, y, mirror=False, rotation=0):
-    trans = pya.Trans(rotation, mirror, um(x), um(y))
-    top.insert(pya.CellInstArray(cell.cell_index(), trans))
-
-
-def pcell(name, **parameters):
-    return layout.create_cell(name, "SG13_dev", parameters)
-
-
-def geometry(cell):
-    """Active box, contact strips and gate fingers of a MOS PCell, in um."""
-    def shapes(layer):
-        region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYER[layer]))).merged()
-        return sorted(([b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000]
-                       for b in (p.bbox() for p in region.each())), key=lambda b: b[0])
-    active = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYER["Activ"]))).bbox()
-    return ([active.left / 1000, active.bottom / 1000, active.right / 1000, active.top / 1000],
-            shapes("Metal1"), shapes("GatPoly"))
-
-
-class Mos:
-    """A MOS PCell with its gate bar, source comb and drain bar, each reached on Metal3.
-
-    The gate bar lies on the gate side (below the active, or above it when flipped), the comb of
-    source strips on the other side, and the drain bar on Metal2 across the active.
-    """
-
-    def __init__(self, name, x, y, flip=False, parts=1, dummy=False, reach_left=False):
-        kind, width, length, fingers = MOS[name]
-        if parts > 1:
-            width = f"{float(width[:-1]) / parts:g}u"
-            fingers //= parts
-        self.name, self.x, self.y, self.flip = name, x, y, flip
-        self.drain, self.gate, self.source = ("VSS",) * 3 if dummy else NETS[name]
-        cell = pcell(kind, w=width, l=length, ng=fingers)
-        active, strips, gates = geometry(cell)
-        self.width, self.height = active[2], active[3]
-        place(cell, x, y + (self.height if flip else 0), mirror=flip)
-        w, h = self.width, self.height
-
-        # draw the gate bar and its contacts
-        left = min(min(g[0] for g in gates), gates[0][0] + (gates[0][2] - gates[0][0]) / 2 - 0.15)
-        right = max(max(g[2] for g in gates), gates[-1][0] + (gates[-1][2] - gates[-1][0]) / 2 + 0.15)
-        for g in gates:
-            self.box("GatPoly", g[0], -0.36, g[2], g[1] + 0.01)
-            centre = (g[0] + g[2]) / 2
-            self.box("Cont", centre - 0.08, -0.58, centre + 0.08, -0.42)
-        self.box("GatPoly", left, -0.65, right, -0.35)
-        last = (gates[-1][0] + gates[-1][2]) / 2
-        self.box("Metal1", -0.75, -0.63, last + 0.13, -0.37, self.gate)
-        self.gate_at = self.point(-0.6, -0.5)
-        sources, drains = strips[0::2], strips[1::2]
-        if dummy:
-            # tie every strip of a dummy to its gate bar
-            for s in strips:
-                self.box("Metal1", s[0], -0.5, s[2], s[1] + 0.01, "VSS")
-            self.box("Metal1", -0.75, -0.63, strips[-1][2], -0.37, "VSS")
-            return
-        if self.gate != "VSS":
-            self.stack(-0.6, -0.5, self.gate)
-
-        # join the even strips in the source comb
-        for s in sources:
-            self.box("Metal1", s[0], s[3] - 0.01, s[2], h + 0.56, self.source)
-        if reach_left:
-            # a short comb, the source net being a weak node
-            self.box("Metal1", sources[0][0] - 0.15, h + 0.30, sources[0][2] + 0.15, h + 0.56, self.source)
-        else:
-            self.box("Metal1", sources[0][0], h + 0.30, w + 0.75, h + 0.56, self.source)
-        self.comb_at = self.point((sources[0][0] + sources[0][2]) / 2 if reach_left else w + 0.55,
-                                  h + 0.43)
-        self.comb = (self.point(sources[0][0], h + 0.30), self.point(w + 0.75, h + 0.56))
-
-        # join the odd strips in the drain bar
-        middle = max(h / 2, 0.15)
-        for d in drains:
-            centre = (d[0] + d[2]) / 2
-            self.box("Metal1", centre - 0.105, middle - 0.23, centre + 0.105, middle + 0.23, self.drain)
-            self.square("Via1", centre, middle, 0.095)
-        first, final = (drains[0][0] + drains[0][2]) / 2, (drains[-1][0] + drains[-1][2]) / 2
-        if len(drains) == 1:
-            self.box("Metal2", first - 0.2, middle - 0.2, first + 0.2, middle + 0.2, self.drain)
-        else:
-            self.box("Metal2", first - 0.145, middle - 0.145, final + 0.145, middle + 0.145, self.drain)
-        pick = drains[len(drains) // 2]
-        self.drain_x = [(d[0] + d[2]) / 2 + x for d in drains]
-        self.drain_at = self.point((pick[0] + pick[2]) / 2, middle)
-        self.square("Via2", (pick[0] + pick[2]) / 2, middle, 0.095)
-
-    def point(self, px, py):
-        return (self.x + px, self.y + (self.height - py if self.flip else py))
-
-    def box(self, layer, x1, y1, x2, y2, net=None):
-        a, b = self.point(x1, y1), self.point(x2, y2)
-        box(layer, a[0], a[1], b[0], b[1], net)
-
-    def square(self, layer, px, py, half, net=None):
-        self.box(layer, px - half, py - half, px + half, py + half, net)
-
-    def stack(self, px, py, net):
-        at = self.point(px, py)
-        stack(at[0], at[1], "Metal1", "Metal3", net)
-
-    def comb_access(self):
-        """Vias from the comb up to Metal3, for a source that is no supply rail."""
-        at = self.comb_at
-        stack(at[0], at[1], "Metal1", "Metal3", self.source)
-        return at
+# set up the cell
+drawing = Drawing("cmp")
+box, square, place = drawing.rect, drawing.square, drawing.place
+Mos = functools.partial(CombMos, drawing, MOS, NETS)
+SPACE = {layer: 0.2 for layer in ("Metal1", "Metal2", "Metal3", "Metal4")}
 
 
 # route on Metal4 trunks and Metal3 branches
@@ -248,36 +106,17 @@ def trunk(net, y, points, extra=()):
                 box("Metal3", min(ax, bx), min(near, y) - 0.145, max(ax, bx), max(near, y) + 0.145, net)
 
 
-def label(layer, net, x, y):
-    top.shapes(layout.layer(*LABEL[layer])).insert(pya.Text(net, pya.Trans(um(x), um(y))))
-
-
-def run_check():
-    """Stop on two nets drawn closer than the metal space, which LVS would report as a short."""
-    for layer in ["Metal1", "Metal2", "Metal3", "Metal4"]:
-        nets = {net: region.merged() for (name, net), region in drawn.items() if name == layer}
-        names = sorted(nets)
-        for i, one in enumerate(names):
-            for other in names[i + 1:]:
-                close = nets[one].separation_check(nets[other], um(0.2))
-                touching = nets[one].interacting(nets[other])
-                if not close.is_empty() or not touching.is_empty():
-                    where = close.bbox() if touching.is_empty() else touching.bbox()
-                    raise RuntimeError(f"{layer}: {one} and {other} meet near "
-                                       f"({where.left / 1000:.2f}, {where.bottom / 1000:.2f})")
-
-
 # set the row heights
 ROW1, ROW2, ROW3 = 2.0, 8.0, 17.0
 
 # draw the substrate ties and the VSS rails
 RIGHT = 71.2
 box("Metal1", 0.0, 0.09, RIGHT, 0.69, "VSS")
-place(pcell("ptap1", w=f"{RIGHT}u", l="0.78u"), 0.0, 0.0)
+place("ptap1", 0.0, 0.0, w=f"{RIGHT}u", l="0.78u")
 box("Metal1", 0.0, 14.69, RIGHT, 15.29, "VSS")
-place(pcell("ptap1", w=f"{RIGHT}u", l="0.78u"), 0.0, 14.6)
+place("ptap1", 0.0, 14.6, w=f"{RIGHT}u", l="0.78u")
 box("Metal1", 37.5, 6.59, 57.5, 7.19, "VSS")
-place(pcell("ptap1", w="20u", l="0.78u"), 37.5, 6.5)
+place("ptap1", 37.5, 6.5, w="20u", l="0.78u")
 box("Metal1", 56.6, 0.09, 57.2, 7.19, "VSS")
 
 # place the tails
@@ -315,7 +154,7 @@ for name, x in row3:
 devices["xq2"] = Mos("xq2", 53.5, ROW3, reach_left=True)
 devices["xq3"] = Mos("xq3", 53.5, ROW3 + 2.0)
 VDD_RAIL = 22.4
-place(pcell("ntap1", w="54.5u", l="1u"), 10.5, VDD_RAIL)
+place("ntap1", 10.5, VDD_RAIL, w="54.5u", l="1u")
 box("Metal1", 10.5, VDD_RAIL + 0.1, 65.0, VDD_RAIL + 0.9, "VDD")
 box("NWell", 10.0, 15.95, 65.5, VDD_RAIL + 1.3)
 
@@ -335,24 +174,24 @@ for name in ("xq2", "xq3"):
     box("Metal1", at[0] - 0.15, 15.0, at[0] + 0.15, at[1] + 0.13, "VSS")
 
 # place the load resistor between a and x
-place(pcell("rhigh", w=RESISTOR["xrc"][0], l=RESISTOR["xrc"][1], b="0"), 7.6, 13.7, rotation=3)
+place("rhigh", 7.6, 13.7, rotation=3, w=RESISTOR["xrc"][0], l=RESISTOR["xrc"][1], b="0")
 resistor_a, resistor_x = (7.6 - 0.28, 13.45), (7.6 + 12.78, 13.45)
 for at, net in ((resistor_a, "a"), (resistor_x, "x")):
-    stack(at[0], at[1], "Metal1", "Metal3", net)
+    drawing.via_stack("Metal1", "Metal3", at[0], at[1], 0.2, net, ends=False)
 
 # place the capacitors with their top plate taps
 CAP_Y = 27.0
 caps = {"xcs1": 0.6, "xca": 21.4, "xcs2": 51.4}
 for name, x in caps.items():
     width, length = CAPACITOR[name]
-    place(pcell("cmim", w=width, l=length), x, CAP_Y)
+    place("cmim", x, CAP_Y, w=width, l=length)
 
 
 def tap(x, net):
     square("Metal4", x, CAP_Y - 2.2, 0.2, net)
     box("TopMetal1", x - 1.0, CAP_Y - 3.0, x + 1.0, CAP_Y + 1.0)
     box("Metal5", x - 0.6, CAP_Y - 2.8, x + 0.6, CAP_Y - 1.6)
-    stack(x, CAP_Y - 2.2, "Metal4", "TopMetal1", net)
+    drawing.via_stack("Metal4", "TopMetal1", x, CAP_Y - 2.2, 0.6, net, ends=False)
     return (x, CAP_Y - 2.2)
 
 
@@ -365,7 +204,7 @@ lead_a = (24.2, CAP_Y - 0.3)
 square("Via3", lead_a[0], lead_a[1], 0.095)
 for column in (0.3, RIGHT - 0.3):
     box("Metal1", column - 0.3, 0.09, column + 0.3, CAP_Y - 0.1, "VSS")
-    stack(column, CAP_Y - 0.3, "Metal1", "Metal4", "VSS")
+    drawing.via_stack("Metal1", "Metal4", column, CAP_Y - 0.3, 0.2, "VSS", ends=False)
 box("Metal4", RIGHT - 0.1, CAP_Y - 0.5, 69.6, CAP_Y - 0.1, "VSS")
 square("Metal4", 0.3, CAP_Y - 0.3, 0.2, "VSS")
 square("Via4", 69.8, CAP_Y - 0.3, 0.095)
@@ -444,33 +283,25 @@ route("TRIP", [d("xi3p"), d("xi3n")], UPPER)
 route("n", [d("xq1"), comb("xq2"), g("xq4"), g("xq5")], [11.9, 12.5] + UPPER)
 route("on", [d("xq4"), d("xq5"), g("xq6")], UPPER)
 route("nm", [d("xq2"), d("xq3")], [18.2])
-run_check()
+drawing.check(SPACE)
 
 # label the ports
 for port in ("INP", "INN", "NB", "READY", "TRIP"):
     y, low, high = next((y, low, high) for net, y, low, high in trunks if net == port)
-    label("Metal4", port, (low + high) / 2, y)
-label("Metal1", "VDD", 40.0, VDD_RAIL + 0.5)
-label("Metal1", "VSS", 40.0, 0.4)
+    drawing.text("Metal4", port, (low + high) / 2, y)
+drawing.text("Metal1", "VDD", 40.0, VDD_RAIL + 0.5)
+drawing.text("Metal1", "VSS", 40.0, 0.4)
 
 # write the GDS
-os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/cmp.gds")
+drawing.write("build/gds/cmp.gds")
 for net, y, low, high in trunks:
     if net != "space":
         print(f"trunk {net:6s} y {y:5.1f} x {low:5.1f} to {high:5.1f}")
-print("cmp:", top.bbox().width() / 1000, "x", top.bbox().height() / 1000, "um")
+print("cmp:", drawing.top.bbox().width() / 1000, "x", drawing.top.bbox().height() / 1000, "um")
 
 # stop here unless the picture is asked for (make layout-png)
 if not os.environ.get("LAYOUT_PNG"):
     raise SystemExit(0)
 
 # render the picture in the kit's layer colours
-view = pya.LayoutView()
-view.load_layout("build/gds/cmp.gds")
-view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-os.makedirs("doc", exist_ok=True)
-view.save_image("doc/layout-cmp.png", 900, 680)
-print("wrote build/gds/cmp.gds and doc/layout-cmp.png")
+picture("build/gds/cmp.gds", "doc/layout-cmp.png", 900, 680)

@@ -1,7 +1,13 @@
 # kahvi-rail core layout
 
 import os
-import pya
+import sys
+
+# Import the shared helpers from this folder without leaving bytecode in the checkout.
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import LAYERS, Drawing, picture, snap  # noqa: E402
+import pya  # noqa: E402
 
 # blocks, read from their own GDS (make layout)
 BLOCKS = ["pass", "div", "cmp", "cmpo", "sinkclamp"]
@@ -32,63 +38,27 @@ CELL = "core"
 GDS = "build/gds/core.gds"
 PNG = "doc/layout-core.png"
 
-# set up the cell and its layers
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell(CELL)
-NUMBER = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
-          "Via1": 19, "Via2": 29, "Via3": 49, "Via4": 66}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-VIAS = ["Via1", "Via2", "Via3", "Via4"]
-VIA_SIZE, VIA_SPACE = 0.19, 0.29
-SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21}
-drawn = []
-
-
-def snap(value):
-    return round(value * 200) / 200
-
-
-def rect(layer, net, x1, y1, x2, y2):
-    box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    top.shapes(layout.layer(NUMBER[layer], 0)).insert(box)
-    drawn.append((layer, net, box))
+# set up the cell
+drawing = Drawing(CELL)
+layout, top = drawing.layout, drawing.top
+rect, cuts = drawing.rect, drawing.cuts
 
 
 def hline(layer, net, x1, x2, y, width=LINE):
-    rect(layer, net, x1, y - width / 2, x2, y + width / 2)
+    rect(layer, x1, y - width / 2, x2, y + width / 2, net)
 
 
 def vline(layer, net, x, y1, y2, width=TRACK):
-    rect(layer, net, x - width / 2, y1, x + width / 2, y2)
-
-
-def cuts(layer, x1, y1, x2, y2):
-    """A via array centred in the box, at least one cut."""
-    pitch = VIA_SIZE + VIA_SPACE
-    columns = max(1, int((x2 - x1 - 0.1 - VIA_SIZE) / pitch) + 1)
-    rows = max(1, int((y2 - y1 - 0.1 - VIA_SIZE) / pitch) + 1)
-    x0 = (x1 + x2) / 2 - ((columns - 1) * pitch + VIA_SIZE) / 2
-    y0 = (y1 + y2) / 2 - ((rows - 1) * pitch + VIA_SIZE) / 2
-    index = layout.layer(NUMBER[layer], 0)
-    for column in range(columns):
-        for row in range(rows):
-            x, y = snap(x0 + column * pitch), snap(y0 + row * pitch)
-            top.shapes(index).insert(pya.DBox(x, y, x + VIA_SIZE, y + VIA_SIZE))
+    rect(layer, x - width / 2, y1, x + width / 2, y2, net)
 
 
 def stack(lower, upper, net, x, y, width=0.4, height=0.4):
     """Pads on every metal from lower to upper at (x, y), with vias between them."""
-    first, last = METALS.index(lower), METALS.index(upper)
-    x1, y1, x2, y2 = x - width / 2, y - height / 2, x + width / 2, y + height / 2
-    for level in range(first, last + 1):
-        rect(METALS[level], net, x1, y1, x2, y2)
-        if level < last:
-            cuts(VIAS[level], x1, y1, x2, y2)
+    drawing.stack(lower, upper, x - width / 2, y - height / 2, x + width / 2, y + height / 2, net, centred=True)
 
 
 def label(layer, net, x, y):
-    top.shapes(layout.layer(NUMBER[layer], 25)).insert(pya.DText(net, snap(x), snap(y)))
+    drawing.text(layer, net, snap(x), snap(y))
 
 
 # read the blocks and keep their port labels with the metal under each
@@ -104,7 +74,7 @@ for name in BLOCKS:
         info = source.get_info(index)
         if info.datatype != 25:
             continue
-        layer = next(key for key, number in NUMBER.items() if number == info.layer)
+        layer = next(key for key, (number, _) in LAYERS.items() if number == info.layer)
         metal = pya.Region(source.cell(name).begin_shapes_rec(source.find_layer(info.layer, 0))).merged()
         for shape in source.cell(name).shapes(index).each():
             if shape.is_text():
@@ -157,9 +127,9 @@ spine = port("pass", "GATE")[1]
 drain = port("sinkclamp", "GATE")[1]
 gate_y1, gate_y2 = local("sinkclamp", 0, GATE_BAND[0]).y, local("sinkclamp", 0, GATE_BAND[1]).y
 assert spine.bottom < gate_y1 and gate_y2 < spine.top
-rect("Metal4", "GATE", spine.left, gate_y1, drain.right - 0.3, gate_y2)
+rect("Metal4", spine.left, gate_y1, drain.right - 0.3, gate_y2, "GATE")
 for layer in ("Metal2", "Metal3"):
-    rect(layer, "GATE", spine.left, gate_y1, spine.right, gate_y2)
+    rect(layer, spine.left, gate_y1, spine.right, gate_y2, "GATE")
 for layer in ("Via2", "Via3"):
     cuts(layer, spine.left, gate_y1, spine.right, gate_y2)
 cuts("Via3", drain.left + 0.2, gate_y1, drain.right - 0.5, gate_y2)
@@ -173,7 +143,7 @@ out_y1, out_y2 = local("sinkclamp", 0, OUT_BAND[0]).y, local("sinkclamp", 0, OUT
 assert band.bottom < out_y1 and out_y2 < band.top
 hline("Metal3", "OUT", east["OUT"] - SUPPLY / 2, tap.left + 0.3, middle(tap))
 vline("Metal3", "OUT", east["OUT"], middle(tap) - LINE / 2, out_y2, SUPPLY)
-rect("Metal4", "OUT", band.right - 2.0, out_y1, east["OUT"] + SUPPLY / 2, out_y2)
+rect("Metal4", band.right - 2.0, out_y1, east["OUT"] + SUPPLY / 2, out_y2, "OUT")
 cuts("Via3", east["OUT"] - SUPPLY / 2, out_y1, east["OUT"] + SUPPLY / 2, out_y2)
 out_label = port("pass", "OUT")[0]
 label("Metal4", "OUT", out_label.x, out_label.y)
@@ -272,7 +242,7 @@ for block in ("cmpo", "cmp", "sinkclamp"):
     vdd_points.append(point.y)
 vdd_band = port("pass", "VDD")[1]
 vdd_y = local("pass", 0, 10.0).y
-rect("Metal4", "VDD", vdd_band.right - 2.0, vdd_y - SUPPLY / 2, west["VDD"] + SUPPLY / 2, vdd_y + SUPPLY / 2)
+rect("Metal4", vdd_band.right - 2.0, vdd_y - SUPPLY / 2, west["VDD"] + SUPPLY / 2, vdd_y + SUPPLY / 2, "VDD")
 cuts("Via3", west["VDD"] - SUPPLY / 2, vdd_y - SUPPLY / 2, west["VDD"] + SUPPLY / 2, vdd_y + SUPPLY / 2)
 vdd_points.append(vdd_y)
 vline("Metal3", "VDD", west["VDD"], min(vdd_points) - 0.5, max(vdd_points) + 0.5, SUPPLY)
@@ -281,19 +251,19 @@ label("Metal4", "VDD", vdd_label.x, vdd_label.y)
 
 # join the two VSS tracks with a Metal4 rail along cmpo's tie row, and tap both comparators
 rail_y = local("cmpo", 0, 0.6).y
-rect("Metal4", "VSS", west["VSS"] - SUPPLY / 2, rail_y - 0.4, east["VSS"] + SUPPLY / 2, rail_y + 0.4)
+rect("Metal4", west["VSS"] - SUPPLY / 2, rail_y - 0.4, east["VSS"] + SUPPLY / 2, rail_y + 0.4, "VSS")
 for x in (west["VSS"], east["VSS"]):
     cuts("Via3", x - SUPPLY / 2, rail_y - 0.4, x + SUPPLY / 2, rail_y + 0.4)
 for block in ("cmpo", "cmp"):
     point = port(block, "VSS")[0]
     stack("Metal1", "Metal4", "VSS", point.x, point.y)
 tie = port("cmp", "VSS")[0]
-rect("Metal4", "VSS", tie.x - 0.2, tie.y - 0.2, east["VSS"] + SUPPLY / 2, tie.y + 0.6)
+rect("Metal4", tie.x - 0.2, tie.y - 0.2, east["VSS"] + SUPPLY / 2, tie.y + 0.6, "VSS")
 cuts("Via3", east["VSS"] - SUPPLY / 2, tie.y - 0.2, east["VSS"] + SUPPLY / 2, tie.y + 0.6)
 
 # tap the sink's Metal3 bar, the pass device's tie ring and the divider's ring
 bar = port("sinkclamp", "VSS")[1]
-rect("Metal3", "VSS", west["VSS"] - SUPPLY / 2, middle(bar) - 0.5, bar.left + 1.0, middle(bar) + 0.5)
+rect("Metal3", west["VSS"] - SUPPLY / 2, middle(bar) - 0.5, bar.left + 1.0, middle(bar) + 0.5, "VSS")
 ring = local("pass", *PASS_TIE)
 stack("Metal1", "Metal4", "VSS", ring.x, ring.y)
 hline("Metal4", "VSS", ring.x - 0.2, west["VSS"] + SUPPLY / 2, ring.y, 0.4)
@@ -314,23 +284,10 @@ for block, pin, net in [("pass", "TAIL", "TAIL"), ("pass", "EA_OUT", "EA_OUT"), 
     label(ports[block][pin][2], net, point.x, point.y)
 
 # stop on two of the core's own nets drawn closer than the metal space
-for layer in METALS:
-    nets = {}
-    for name, net, box in drawn:
-        if name == layer:
-            nets.setdefault(net, pya.Region()).insert(box.to_itype(layout.dbu))
-    names = sorted(nets)
-    for index, one in enumerate(names):
-        for other in names[index + 1:]:
-            close = nets[one].separation_check(nets[other], round(SPACE[layer] / layout.dbu))
-            if not close.is_empty() or not (nets[one] & nets[other]).is_empty():
-                raise RuntimeError(f"{layer}: {one} and {other} meet near {close.bbox().to_dtype(layout.dbu)}")
+drawing.check()
 
 # write the GDS
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-options = pya.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(GDS, options)
+drawing.write(GDS)
 box = top.dbbox()
 print(f"wrote {GDS}: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
 
@@ -339,22 +296,7 @@ if not os.environ.get("LAYOUT_PNG"):
     raise SystemExit(0)
 
 # draw the picture from a few layers
-view = pya.LayoutView()
-view.load_layout(GDS)
-view.clear_layers()
-for (number, purpose), colour, dither in [
-        ((31, 0), 0x60a060, 1), ((1, 0), 0x40c040, 2), ((5, 0), 0xe00000, 0), ((8, 0), 0x4060ff, 3),
-        ((10, 0), 0xa040e0, 7), ((30, 0), 0x00a0a0, 11), ((50, 0), 0xb0a000, 1), ((67, 0), 0xe04040, 5),
-        ((126, 0), 0x604020, 1)]:
-    properties = pya.LayerPropertiesNode()
-    properties.source = f"{number}/{purpose}@1"
-    properties.fill_color = properties.frame_color = colour
-    properties.dither_pattern = dither
-    view.insert_layer(view.end_layers(), properties)
-view.max_hier()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.zoom_fit()
-os.makedirs(os.path.dirname(PNG), exist_ok=True)
-view.save_image_with_options(PNG, 900, 600, 0, 0, 0, pya.DBox(), False)
-print(f"wrote {PNG}")
+picture(GDS, PNG, 900, 600, [
+    ((31, 0), 0x60a060, 1), ((1, 0), 0x40c040, 2), ((5, 0), 0xe00000, 0), ((8, 0), 0x4060ff, 3),
+    ((10, 0), 0xa040e0, 7), ((30, 0), 0x00a0a0, 11), ((50, 0), 0xb0a000, 1), ((67, 0), 0xe04040, 5),
+    ((126, 0), 0x604020, 1)])

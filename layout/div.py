@@ -1,7 +1,12 @@
 # kahvi-rail output divider layout
 
 import os
-import pya
+import sys
+
+# Import the shared helpers from this folder without leaving bytecode in the checkout.
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import Drawing, picture, snap  # noqa: E402
 
 # device sizes, as in circuit/div.spice
 UNIT = {"w": "2u", "l": "3.42u", "b": "0"}
@@ -50,46 +55,14 @@ CELL = "div"
 GDS = "build/gds/div.gds"
 PNG = "doc/layout-div.png"
 
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell(CELL)
-LAYER = {name: layout.layer(*number) for name, number in {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
-    "TopVia1": (125, 0),
-}.items()}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-CUTS = ["Via1", "Via2", "Via3", "Via4"]
-
-
-def snap(value):
-    return round(value * 200) / 200
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(LAYER[layer]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+# set up the cell, every shape on the 5 nm grid
+drawing = Drawing(CELL, on_grid=True)
+rect, label, place = drawing.rect, drawing.label, drawing.place
 
 
 def via(lower, upper, x, y):
-    """One 0.19 um cut on each level from lower to upper metal, with 0.3 um pads."""
-    for level in range(METALS.index(lower), METALS.index(upper)):
-        rect(CUTS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        rect(METALS[level], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        rect(METALS[level + 1], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-
-
-def label(layer, text, x1, y1, x2, y2):
-    number = layout.get_info(LAYER[layer]).layer
-    top.shapes(layout.layer(number, 2)).insert(pya.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(number, 25)).insert(pya.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
-
-
-def place(pcell, x, y, **params):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    if cell is None:
-        raise RuntimeError(f"no PCell {pcell}")
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, False, x, y)))
+    """One cut on each level from lower to upper metal, with 0.3 um pads."""
+    drawing.via_stack(lower, upper, x, y, 0.15)
 
 
 def tracks(spans):
@@ -466,23 +439,12 @@ for index, one in enumerate(verticals):
             raise RuntimeError(f"{one[3]} and {other[3]} verticals meet at x {one[0]:.2f}")
 
 # write the GDS and a picture
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-options = pya.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(GDS, options)
-box = top.dbbox()
+drawing.write(GDS)
+box = drawing.top.dbbox()
 print(f"wrote {GDS}: {box.width():.1f} x {box.height():.1f} um, {units} units in {ROWS} x {COLUMNS}, row pitch {PITCH_Y} um")
 
 # stop here unless the picture is asked for (make layout-png)
 if not os.environ.get("LAYOUT_PNG"):
     raise SystemExit(0)
 
-view = pya.LayoutView()
-view.load_layout(GDS)
-view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-view.max_hier()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.zoom_fit()
-view.save_image_with_options(PNG, 500, 640, 0, 0, 0, pya.DBox(), False)
-print(f"wrote {PNG}")
+picture(GDS, PNG, 500, 640)

@@ -1,7 +1,12 @@
 # kahvi-rail pass device layout
 
 import os
-import pya
+import sys
+
+# Import the shared helpers from this folder without leaving bytecode in the checkout.
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import Drawing, picture, snap  # noqa: E402
 
 # device sizes in um, as in circuit/pass.spice
 LENGTH = 0.13
@@ -34,83 +39,13 @@ CELL = "pass"
 GDS = "build/gds/pass.gds"
 PNG = "doc/layout-pass.png"
 
-# set up the cell and its layers
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell(CELL)
-LAYER = {name: layout.layer(number, purpose) for name, (number, purpose) in {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-    "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0),
-    "NWell": (31, 0), "pSD": (14, 0),
-}.items()}
-VIA = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
-STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
-
-
-def snap(value):
-    return round(value * 200) / 200
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(LAYER[layer]).insert(pya.DBox(x1, y1, x2, y2))
-
-
-GRID = 1000
-placed = {name: set() for name in VIA}
-
-
-def positions(low, high, size, pitch):
-    """Via origins between low and high on a grid common to the whole cell, or one centred via."""
-    first = -(-round(low * GRID) // round(pitch * GRID))
-    last = round((high - size) * GRID) // round(pitch * GRID)
-    if last >= first:
-        return [k * pitch for k in range(first, last + 1)]
-    if high - low >= size - 1e-9:
-        return [round((low + high - size) / 2 * 200) / 200]
-    return []
-
-
-def vias(layer, x1, y1, x2, y2, margin=0.1, space=0.29, end=None):
-    """A via array on a common grid, so that arrays that meet keep their spacing."""
-    size = VIA[layer]
-    pitch = size + space
-    end = margin if end is None else end
-    for x in positions(x1 + margin, x2 - margin, size, pitch):
-        for y in positions(y1 + end, y2 - end, size, pitch):
-            key = (round(x * GRID), round(y * GRID))
-            if key not in placed[layer]:
-                placed[layer].add(key)
-                rect(layer, x, y, x + size, y + size)
+# set up the cell
+drawing = Drawing(CELL)
+rect, vias, stack, label, place = drawing.rect, drawing.vias, drawing.stack, drawing.label, drawing.place
 
 
 def overlap(first, second):
     return (max(first[0], second[0]), max(first[1], second[1]), min(first[2], second[2]), min(first[3], second[3]))
-
-
-def stack(lower, upper, x1, y1, x2, y2):
-    """Metal pads on every level from lower to upper with full via arrays between them."""
-    levels = STACK[STACK.index(lower):STACK.index(upper) + 1]
-    for name in levels:
-        if name in VIA:
-            vias(name, x1, y1, x2, y2, margin=0.42 if name == "TopVia1" else 0.1)
-        else:
-            rect(name, x1, y1, x2, y2)
-
-
-def label(layer, text, x1, y1, x2, y2):
-    number = layout.get_info(LAYER[layer]).layer
-    layout_pin = layout.layer(number, 2)
-    top.shapes(layout_pin).insert(pya.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(number, 25)).insert(pya.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
-
-
-def place(pcell, x, y, **params):
-    cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if cell is None:
-        raise RuntimeError(f"no PCell {pcell}")
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-    return cell
 
 
 # finger geometry of the kit's pmos: contact column, poly, contact column
@@ -386,32 +321,16 @@ for net, (x1, x2) in channel.items():
 label("Metal2", "GATE", spine[0], spine_y1, spine[1], spine_y1 + 1.4)
 
 # write the GDS
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-options = pya.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(GDS, options)
-print(f"wrote {GDS}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+drawing.write(GDS)
+size = drawing.top.dbbox()
+print(f"wrote {GDS}: {size.width():.1f} x {size.height():.1f} um")
 
 # stop here unless the picture is asked for (make layout-png)
 if not os.environ.get("LAYOUT_PNG"):
     raise SystemExit(0)
 
 # draw the picture from a few layers
-view = pya.LayoutView()
-view.load_layout(GDS)
-view.clear_layers()
-for (number, purpose), colour, dither in [
-        ((31, 0), 0x60a060, 1), ((1, 0), 0x40c040, 2), ((5, 0), 0xe00000, 0), ((128, 0), 0xff8000, 0),
-        ((8, 0), 0x4060ff, 3), ((10, 0), 0xa040e0, 7), ((30, 0), 0x00a0a0, 11), ((50, 0), 0xb0a000, 1),
-        ((36, 0), 0x804000, 5), ((126, 0), 0x604020, 1)]:
-    properties = pya.LayerPropertiesNode()
-    properties.source = f"{number}/{purpose}@1"
-    properties.fill_color = properties.frame_color = colour
-    properties.dither_pattern = dither
-    view.insert_layer(view.end_layers(), properties)
-view.max_hier()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.zoom_fit()
-view.save_image_with_options(PNG, 450, 1100, 0, 0, 0, pya.DBox(), False)
-print(f"wrote {PNG}")
+picture(GDS, PNG, 450, 1100, [
+    ((31, 0), 0x60a060, 1), ((1, 0), 0x40c040, 2), ((5, 0), 0xe00000, 0), ((128, 0), 0xff8000, 0),
+    ((8, 0), 0x4060ff, 3), ((10, 0), 0xa040e0, 7), ((30, 0), 0x00a0a0, 11), ((50, 0), 0xb0a000, 1),
+    ((36, 0), 0x804000, 5), ((126, 0), 0x604020, 1)])

@@ -1,7 +1,12 @@
 # Sink and clamp layout
 
 import os
-import pya
+import sys
+
+# Import the shared helpers from this folder without leaving bytecode in the checkout.
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import Drawing, picture  # noqa: E402
 
 # device sizes, as in circuit/sinkclamp.spice: kind, total width, length (um), fingers
 MOS = {
@@ -43,69 +48,10 @@ CELL = "sinkclamp"
 GDS = "build/gds/sinkclamp.gds"
 PNG = "doc/layout-sinkclamp.png"
 
-# set up the cell and its layers
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell(CELL)
-LAYER = {name: layout.layer(number, purpose) for name, (number, purpose) in {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-}.items()}
-VIA = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
-STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
-SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21}
-drawn = {}
-
-
-def rect(layer, x1, y1, x2, y2, net=None):
-    box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    top.shapes(LAYER[layer]).insert(box)
-    if net is not None:
-        drawn.setdefault((layer, net), pya.Region()).insert(box.to_itype(layout.dbu))
-
-
-GRID = 1000
-placed = {name: set() for name in VIA}
-
-
-def positions(low, high, size, pitch):
-    """Via origins between low and high on a grid common to the whole cell, or one centred via."""
-    first = -(-round(low * GRID) // round(pitch * GRID))
-    last = round((high - size) * GRID) // round(pitch * GRID)
-    if last >= first:
-        return [k * pitch for k in range(first, last + 1)]
-    if high - low >= size - 1e-9:
-        return [round((low + high - size) / 2 * 200) / 200]
-    return []
-
-
-def vias(layer, x1, y1, x2, y2, margin=0.1, space=0.29, end=None):
-    """A via array on a common grid, so that arrays that meet keep their spacing."""
-    size = VIA[layer]
-    pitch = size + space
-    end = margin if end is None else end
-    for x in positions(x1 + margin, x2 - margin, size, pitch):
-        for y in positions(y1 + end, y2 - end, size, pitch):
-            key = (round(x * GRID), round(y * GRID))
-            if key not in placed[layer]:
-                placed[layer].add(key)
-                rect(layer, x, y, x + size, y + size)
-
-
-def via(layer, x, y):
-    half = VIA[layer] / 2
-    rect(layer, x - half, y - half, x + half, y + half)
-
-
-def stack(lower, upper, x1, y1, x2, y2, net):
-    """Metal on every level from lower to upper over a box, with via arrays between them."""
-    for name in STACK[STACK.index(lower):STACK.index(upper) + 1]:
-        if name in VIA:
-            vias(name, x1, y1, x2, y2)
-        else:
-            rect(name, x1, y1, x2, y2, net)
+# set up the cell
+drawing = Drawing(CELL)
+rect, via, vias, stack = drawing.rect, drawing.via, drawing.vias, drawing.stack
+label, place = drawing.label, drawing.place
 
 
 def pin_stack(x, y, net):
@@ -115,20 +61,6 @@ def pin_stack(x, y, net):
     via("Via2", x, y)
     rect("Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2, net)
     return (x, y)
-
-
-def label(layer, text, x1, y1, x2, y2):
-    number = layout.get_info(LAYER[layer]).layer
-    top.shapes(layout.layer(number, 2)).insert(pya.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(number, 25)).insert(pya.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
-
-
-def place(pcell, x, y, mirror=False, **params):
-    cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if cell is None:
-        raise RuntimeError(f"no PCell {pcell}")
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, mirror, x, y)))
-    return cell
 
 
 def span(name):
@@ -273,20 +205,6 @@ def route(net, pins, y):
         low, high = (low + high) / 2 - 0.3, (low + high) / 2 + 0.3
     rect("Metal4", low, y - 0.15, high, y + 0.15, net)
     return (low, y - 0.15, high, y + 0.15)
-
-
-def check():
-    """Stop on two nets drawn closer than their metal space, which LVS would report as a short."""
-    for layer, space in SPACE.items():
-        nets = {net: region.merged() for (name, net), region in drawn.items() if name == layer}
-        names = sorted(nets)
-        for i, one in enumerate(names):
-            for other in names[i + 1:]:
-                close = nets[one].separation_check(nets[other], round(space * GRID))
-                touching = nets[one] & nets[other]
-                if not close.is_empty() or not touching.is_empty():
-                    where = (close.bbox() if touching.is_empty() else touching.bbox()).to_dtype(layout.dbu)
-                    raise RuntimeError(f"{layer}: {one} and {other} meet near ({where.left:.2f}, {where.bottom:.2f})")
 
 
 def tie_ring(pcell, x1, y1, x2, y2, net, bottom=1.0):
@@ -437,7 +355,7 @@ rect("Metal5", tap[0] - 0.6, tap[1] - 0.6, tap[0] + 0.6, tap[1] + 0.6)
 via("TopVia1", *tap)
 rect("TopMetal1", tap[0] - 1.0, tap[1] - 1.0, cap_x + 1.0, tap[1] + 1.0)
 
-check()
+drawing.check()
 
 # ports
 label("Metal3", "GATE", gate_box[0], gate_box[1], gate_box[0] + 2.0, gate_box[3])
@@ -450,32 +368,15 @@ label("Metal1", "VDD", well_x1 + 0.1, T2 + 0.1, well_x1 + 0.9, T2 + 0.9)
 label("Metal3", "VSS", ring_x1 + 0.1, S0[0] + 0.2, ring_x1 + 2.0, S0[1] - 0.2)
 
 # write the GDS
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-options = pya.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(GDS, options)
-print(f"wrote {GDS}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+drawing.write(GDS)
+size = drawing.top.dbbox()
+print(f"wrote {GDS}: {size.width():.1f} x {size.height():.1f} um")
 
 # stop here unless the picture is asked for (make layout-png)
 if not os.environ.get("LAYOUT_PNG"):
     raise SystemExit(0)
 
 # draw the picture, the capacitor as an outline over the devices
-view = pya.LayoutView()
-view.load_layout(GDS)
-view.clear_layers()
-for (number, purpose), colour, dither in [
-        ((31, 0), 0x60a060, 1), ((1, 0), 0x40c040, 2), ((5, 0), 0xe00000, 0), ((8, 0), 0x4060ff, 3),
-        ((10, 0), 0xa040e0, 7), ((30, 0), 0x00a0a0, 11), ((50, 0), 0xb0a000, 0), ((36, 0), 0x804000, 1)]:
-    properties = pya.LayerPropertiesNode()
-    properties.source = f"{number}/{purpose}@1"
-    properties.fill_color = properties.frame_color = colour
-    properties.dither_pattern = dither
-    view.insert_layer(view.end_layers(), properties)
-view.max_hier()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.zoom_fit()
-os.makedirs(os.path.dirname(PNG), exist_ok=True)
-view.save_image_with_options(PNG, 760, 740, 0, 0, 0, pya.DBox(), False)
-print(f"wrote {PNG}")
+picture(GDS, PNG, 760, 740, [
+    ((31, 0), 0x60a060, 1), ((1, 0), 0x40c040, 2), ((5, 0), 0xe00000, 0), ((8, 0), 0x4060ff, 3),
+    ((10, 0), 0xa040e0, 7), ((30, 0), 0x00a0a0, 11), ((50, 0), 0xb0a000, 0), ((36, 0), 0x804000, 1)])

@@ -47,28 +47,30 @@ proc run {args} {
 }
 
 # Check the tools before anything runs on them.
-foreach tool {ngspice signoff klayout make} {
+foreach tool {ngspice signoff klayout make iverilog vvp} {
     if {[auto_execok $tool] eq ""} {
         say "$tool not found"
         step_result "tool $tool" 0
     }
 }
 
-# Run the trim procedure's tests; count their cases.
-say "tests/trim.test"
-lassign [run [info nameofexecutable] tests/trim.test] code output
-if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
-    incr passed $pass
-    incr failed $fail
-    if {$skip > 0} {
-        say "$skip test cases skipped, counted as failed"
-        incr failed $skip
+# Run the tcltest files (trim procedure, model parameter extraction); count their cases.
+foreach test {tests/trim.test tests/model.test} {
+    say $test
+    lassign [run [info nameofexecutable] $test] code output
+    if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
+        incr passed $pass
+        incr failed $fail
+        if {$skip > 0} {
+            say "$skip test cases skipped, counted as failed"
+            incr failed $skip
+        }
+        if {$code != 0 && $fail == 0} {
+            step_result "$test exit code" 0
+        }
+    } else {
+        step_result "$test summary" 0
     }
-    if {$code != 0 && $fail == 0} {
-        step_result "tests/trim.test exit code" 0
-    }
-} else {
-    step_result "tests/trim.test summary" 0
 }
 
 # Draw the core blocks that the layout configurations read.

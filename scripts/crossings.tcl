@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source scripts/runs.tcl
 
 # Take another configuration and document from the command line, for trying the script out
 set config [expr {$argc > 0 ? [lindex $argv 0] : "scripts/crossings.toml"}]
@@ -55,16 +56,17 @@ if {[llength $crossings] == 0 || [llength $benches] == 0} {
 }
 
 # Queue one run for each bench and crossing
-set queue {}
+set jobs {}
 foreach bench $benches {
     foreach crossing $crossings {
-        lappend queue [list [dict get $bench name] [dict get $crossing name]]
+        set name [dict get $bench name]
+        set where [dict get $crossing name]
+        set out $outdir/$name-$where
+        lappend jobs [dict create bench $name crossing $where label "$name at $where" folder $out \
+            command [list signoff sim $config $name --corner $where --samples 0 --schematic -j 1 --out $out]]
     }
 }
-set total [llength $queue]
-set started 0
-set finished 0
-set running 0
+set total [llength $jobs]
 array set result {}
 
 # Note the sources as they stand when the runs start
@@ -79,67 +81,17 @@ file delete -force $outdir
 file mkdir $outdir
 say "$total runs of [llength $benches] benches at [llength $crossings] crossings, $parallel at a time, output in $outdir"
 
-# Start runs until two are going; set done when nothing is left
-proc start_next {} {
-    global queue started running parallel config outdir total
-    while {$running < $parallel && [llength $queue] > 0} {
-        set queue [lassign $queue job]
-        lassign $job bench crossing
-        set out $outdir/$bench-$crossing
-        set command [list signoff sim $config $bench --corner $crossing --samples 0 --schematic -j 1 --out $out]
-        set channel [open |[concat $command {2>@1}] r]
-        fconfigure $channel -blocking 0 -buffering line
-        incr started
-        incr running
-        set ::output($channel) ""
-        set ::begin($channel) [clock milliseconds]
-        fileevent $channel readable [list collect $channel $bench $crossing]
-        say "\[$started/$total\] start $bench at $crossing"
-    }
-    if {$running == 0 && [llength $queue] == 0} {
-        set ::done 1
-    }
-}
-
-# Gather a run's output; at its end, keep its log and record its result
-proc collect {channel bench crossing} {
-    if {[gets $channel line] >= 0} {
-        append ::output($channel) $line \n
-        return
-    }
-    if {![eof $channel]} {
-        return
-    }
-    set seconds [expr {([clock milliseconds] - $::begin($channel)) / 1000.0}]
-    fconfigure $channel -blocking 1
-    set code 0
-    if {[catch {close $channel} message options]} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] eq "CHILDSTATUS"} {
-            set code [lindex $status 2]
-        } else {
-            set code 1
-        }
-    }
-    set text $::output($channel)
-    unset ::output($channel) ::begin($channel)
-    set out $::outdir/$bench-$crossing
-    file mkdir $out
-    set log [open $out/signoff.log w]
-    puts -nonewline $log $text
-    close $log
-
-    set entry [judge $bench $crossing $code $text $out]
+# Record a finished run's result and return its progress line
+proc ended {job code text seconds} {
+    set bench [dict get $job bench]
+    set crossing [dict get $job crossing]
+    set entry [judge $bench $crossing $code $text [dict get $job folder]]
     dict set entry seconds $seconds
     set ::result($bench,$crossing) $entry
-    incr ::finished
-    incr ::running -1
     if {[dict get $entry ok]} {
-        say "\[$::finished/$::total\] $bench at $crossing: [join [dict get $entry figures] {, }] ([format %.1f $seconds] s)"
-    } else {
-        say "\[$::finished/$::total\] $bench at $crossing FAILED: [dict get $entry reason] ([format %.1f $seconds] s)"
+        return "$bench at $crossing: [join [dict get $entry figures] {, }] ([format %.1f $seconds] s)"
     }
-    start_next
+    return "$bench at $crossing FAILED: [dict get $entry reason] ([format %.1f $seconds] s)"
 }
 
 # Take the figures from signoff's line for the run, and treat anything else as a failure.
@@ -208,11 +160,7 @@ proc judge {bench crossing code text out} {
 }
 
 # Run every job, two at a time
-set done 0
-start_next
-if {!$done} {
-    vwait done
-}
+runs::run $jobs $parallel say ended
 
 # Describe the crossings for the document
 proc describe {crossing} {

@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source scripts/runs.tcl
 
 set config scripts/plots.toml
 set outdir build/plots
@@ -69,7 +70,7 @@ proc write_decks {folder} {
     set lines [insert_after $lines \
         "save v(out) i(vload) v(xdut.xcore.trip) v(xdut.xcore.ovr) v(xdut.xcore.ea_out) v(vdd)" \
         bench/step.sp [list "save v(xdut.xcore.gate)"]]
-    set lines [insert_after $lines "tran 50p 42u 0 0.5n" bench/step.sp \
+    set lines [insert_after $lines "tran 50p 45u 0 0.5n" bench/step.sp \
         [list "wrdata step.dat v(out) v(xdut.xcore.gate) v(xdut.xcore.trip) i(vload)"]]
     write_lines $folder/step.sp $lines
 
@@ -136,57 +137,22 @@ proc queue_runs {} {
     return $queue
 }
 
-# Start runs until two are going; set done when nothing is left
-proc start_next {} {
-    global queue started running parallel config outdir total
-    while {$running < $parallel && [llength $queue] > 0} {
-        set queue [lassign $queue job]
-        lassign $job name bench extra
-        set out $outdir/runs/$name
-        set command [concat [list signoff sim $config $bench --corner typical --samples 0 \
-            --schematic -j 1 --out $out] $extra]
-        set channel [open |[concat $command {2>@1}] r]
-        fconfigure $channel -blocking 0 -buffering line
-        incr started
-        incr running
-        set ::output($channel) ""
-        set ::begin($channel) [clock milliseconds]
-        fileevent $channel readable [list collect $channel $name $bench]
-        say "\[$started/$total\] start $name"
-    }
-    if {$running == 0 && [llength $queue] == 0} {
-        set ::done 1
-    }
+# Make a queued run into a job for the runner
+proc job {run} {
+    lassign $run name bench extra
+    set out $::outdir/runs/$name
+    set command [concat [list signoff sim $::config $bench --corner typical --samples 0 \
+        --schematic -j 1 --out $out] $extra]
+    return [dict create name $name bench $bench label $name folder $out command $command]
 }
 
-# Gather a run's output; at its end, keep its log and note the bench's own verdict
-proc collect {channel name bench} {
-    if {[gets $channel line] >= 0} {
-        append ::output($channel) $line \n
-        return
-    }
-    if {![eof $channel]} {
-        return
-    }
-    set seconds [expr {([clock milliseconds] - $::begin($channel)) / 1000.0}]
-    fconfigure $channel -blocking 1
-    catch {close $channel}
-    set text $::output($channel)
-    unset ::output($channel) ::begin($channel)
-    set out $::outdir/runs/$name
-    file mkdir $out
-    set log [open $out/signoff.log w]
-    puts -nonewline $log $text
-    close $log
-
-    set verdict [verdict $name $bench]
+# Note the bench's own verdict on a finished run and return its progress line
+proc ended {job code text seconds} {
+    set verdict [verdict [dict get $job name] [dict get $job bench]]
     if {[figures_only $verdict]} {
-        say "\[[incr ::finished]/$::total\] $name done ([format %.1f $seconds] s): $verdict"
-    } else {
-        say "\[[incr ::finished]/$::total\] $name ended with an error ([format %.1f $seconds] s): $verdict"
+        return "[dict get $job name] done ([format %.1f $seconds] s): $verdict"
     }
-    incr ::running -1
-    start_next
+    return "[dict get $job name] ended with an error ([format %.1f $seconds] s): $verdict"
 }
 
 # Folder of a run's ngspice files
@@ -297,7 +263,7 @@ proc interpolate {path x} {
 
 # Draw the load step
 proc draw_step {} {
-    set data [check_data step step step.dat {time v(out) v(xdut.xcore.gate) v(xdut.xcore.trip) i(vload)} 42e-6]
+    set data [check_data step step step.dat {time v(out) v(xdut.xcore.gate) v(xdut.xcore.trip) i(vload)} 45e-6]
     set script [terminal plot-step]
     lappend script \
         "set multiplot layout 3,1 title \"Load step 0 to 4 to 0.5 mA, 10 ns edges\\n$::source, bench/step.sp $::credit\"" \
@@ -482,17 +448,9 @@ if {[lindex $argv 0] eq "--draw"} {
         say "copied the schematics and wrote the decks from commit $commit"
     }
 
-    set queue [queue_runs]
-    set total [llength $queue]
-    set started 0
-    set finished 0
-    set running 0
-    set done 0
-    say "$total runs at typical on the schematic, $parallel at a time, output in $outdir/runs"
-    start_next
-    if {!$done} {
-        vwait done
-    }
+    set jobs [lmap run [queue_runs] {job $run}]
+    say "[llength $jobs] runs at typical on the schematic, $parallel at a time, output in $outdir/runs"
+    runs::run $jobs $parallel say ended
 }
 
 # Draw every plot, then replace those in doc/ only when all five are drawn

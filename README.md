@@ -7,22 +7,24 @@ fast-transient design (*Output-capacitorless LDO with a high-slew-rate static co
 slow, accurate error-amplifier loop sets the DC output, and a comparator-driven fast path acts
 only on large load steps.
 
-This is the third transistor cut. It is not signed off. From a 10 us supply ramp it reaches
-regulation at typical and holds the 0 to 4 mA step within 89 mV (function_tt, met), its DC error
-is 0.26 % at typical and 0.24 % at slow_cold, and its loop margins are 67 to 111 deg where they
-could be read. It misses the start-up rows (the output follows the supply ramp before the error
-amplifier has headroom), the 4 to 0.5 mA edge, PSRR, and the no-load output at fast_hot. Five
-blocks of the core are drawn and pass DRC and LVS on their own; the core cell that wires them is
-not built. Every open row is listed in `signoff/pending`.
+This is the fourth transistor cut. It is not signed off. From a 10 us supply ramp it reaches
+regulation at every corner and holds the 0 to 4 mA step within 89.5 mV at typical (function_tt,
+met), its DC error is 0.15 % at typical and 0.24 % at slow_cold, and its loop margins are 67 to
+111 deg where they could be read. It misses the start-up rows, the 4 to 0.5 mA edge, PSRR, settling
+and the no-load output at fast_hot (6.9 %). The core is drawn as one cell that places and wires
+the pass device, the sink and clamp, both comparators and the divider, and it passes DRC and LVS.
+The real-number SystemVerilog model takes its parameters from block runs and agrees with the
+transistors' undershoot within 8 mV at typical. Every open row is listed in `signoff/pending`; the
+user guide is `doc/datasheet.md`.
 
 ## Block diagram
 
 ```
  VREF ──► softstart ──► VREFS ─────────┬────────────────┬───────────────────┐
-          (200 kOhm, 10 pF; EN low     │                │                   │
-           resets it; READY at 97 %    ▼                ▼                   ▼
-           of VREF)          ea (two-stage Miller,   cmp (FC < VREFS,     cmpo (FO > VREFS,
-                               tail and second        lead from FC)        lead from FO, biased
+          (200 kOhm, 6.7 pF; holds     │                │                   │
+           VREFS and X at VSS until    ▼                ▼                   ▼
+           VDD has headroom    ea (two-stage Miller,   cmp (FC < VREFS,     cmpo (FO > VREFS,
+           or EN is low)       tail and second        lead from FC)        lead from FO, biased
  FB ─────────────────────────► stage load-tracked,       │ TRIP            from a pass copy)
                                bounded boost)            ▼                    │ OVR
                                   │ EA_OUT, X         sinkclamp: while TRIP,  ▼
@@ -52,41 +54,42 @@ not built. Every open row is listed in `signoff/pending`.
 
 ## Results
 
-Figures from one full run of `signoff run signoff/kahvi-rail.toml` on the schematic netlists at
-typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), with
-five fixed-seed mismatch samples where the row asks for them (eight for trim), as the CI run on a
-clean clone of the commit before this README printed them. Every transient bench starts from a
-10 us supply ramp and checks that OUT is idle before its event. "No value" means the bench stopped
-with an error, which counts as a failure; the reasons, read from run logs and waveforms, are in
-`signoff/pending`.
+Figures from full runs of `signoff run signoff/kahvi-rail.toml` on this cut's schematic netlists
+at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), with
+five fixed-seed mismatch samples where the row asks for them (eight for trim), and the model rows
+from `signoff sim signoff/kahvi-rail.toml model --corner typical`. Every transient bench starts
+from a 10 us supply ramp and checks that OUT is idle before its event. "No value" means the bench
+stopped with an error, which counts as a failure; the reasons, read from run logs and waveforms,
+are in `signoff/pending`.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_tt | at most 120 mV | 88.6 mV | typical | schematic | met |
+| function_tt | at most 120 mV | 89.5 mV | typical | schematic | met |
 | iq | at most 60 uA | 50.7 uA | typical | schematic | met |
-| undershoot | at most 120 mV | 666 mV; typical 88-237 mV, two typical samples and fast_hot not idle | slow_cold | schematic | missed |
-| overshoot | at most 80 mV | 528 mV; typical 386-396 mV; no value at fast_hot | slow_cold | schematic | missed |
-| settle | at most 150 ns | 954 ns; typical 718-871 ns; no value at fast_hot | slow_cold | schematic | missed |
-| pm_noload | at least 45 deg | 67.4 deg typical, 72.9 deg slow_cold; no value at fast_hot (OUT 0.887 V at no load) | fast_hot | schematic | missed |
+| undershoot | at most 120 mV | 630 mV; typical 87-174 mV; one slow_cold sample and fast_hot not idle | slow_cold | schematic | missed |
+| overshoot | at most 80 mV | 460 mV; typical 390-397 mV; no value at fast_hot | slow_cold | schematic | missed |
+| settle | at most 150 ns | no value: OUT not back within 1 % after the falling edge | all | schematic | missed |
+| pm_noload | at least 45 deg | 67.4 deg typical, 72.9 deg slow_cold; no value at fast_hot (OUT 0.855 V at no load) | fast_hot | schematic | missed |
 | pm_4ma | at least 45 deg | 104.9 deg slow_cold, 111.1 typical; no value at fast_hot (the bench fails on its no-load part) | fast_hot | schematic | missed |
-| psrr | at least 18 dB | -14.2 dB; -10.1 typical, -10.4 fast_hot | slow_cold | schematic | missed |
-| trim | at most 1.0 % | no value (runs capped at 1 minute) | all | schematic | missed |
+| psrr | at least 18 dB | -14.2 dB; -10.1 typical | slow_cold | schematic | missed |
+| trim | at most 1.0 % | no value (runs capped at 12 s) | all | schematic | missed |
 | untrimmed (stretch) | reported | no value | all | schematic | printed only |
-| function | at most 3.0 % | 10.8 %; typical 0.26 %, slow_cold 0.24 % | fast_hot | schematic | missed |
-| startup_settle | at most 20 us | no value | all | schematic | missed |
+| function | at most 3.0 % | 6.9 %; typical 0.15 %, slow_cold 0.24 % | fast_hot | schematic | missed |
+| startup_settle | at most 20 us | no value (re-enable not regulating) | all | schematic | missed |
 | startup_overshoot | at most 80 mV | no value | all | schematic | missed |
-| model_undershoot | at most 120 mV | model not built | typical | model | open |
-| model_settle | at most 150 ns | model not built | typical | model | open |
+| model_undershoot | at most 120 mV | 97.5 mV | typical | model | met |
+| model_settle | at most 150 ns | 754 ns | typical | model | missed |
 | undershoot_stretch | at most 80 mV | as undershoot | | schematic | printed only |
 | trim_stretch | at most 0.5 % | no value | | schematic | printed only |
-| model_agreement_mv (goal) | at most 15 mV | model not built | typical | model | open |
+| model_agreement_mv (goal) | at most 15 mV | 8.0 mV (97.5 against 89.5 mV) | typical | model and schematic | met |
 
-Planted faults: `cmp_tail_wide` (the trip comparator's input tail ten times wide) is aimed at
-iq (caught: 191 uA in a scratch run at typical); `no_well_ties` (the pass device drawn without its NWell
-ties) is caught by DRC (LU.a). Two are listed misses: `lead_to_vss` (the trip comparator's lead
-returned to VSS) raises the undershoot to 119.9 mV and `sink_switch_narrow` (the sink switch at a
-tenth of its width) to 96.2 mV, both under the 120 mV row. `swapped_ea_inputs` cannot be judged
-while pm_4ma has no value at fast_hot.
+Planted faults: `cmp_tail_wide` (the trip comparator's input tail ten times wide) is aimed at iq
+and is caught (191 uA); `lead_to_vss` (the trip comparator's lead returned to VSS) is aimed at
+function_tt and is caught (122.4 mV); `sink_shift_wide` (the sink's level-shift device drawn ten
+times wide) is aimed at the model's undershoot; `no_well_ties` (the pass device drawn without its
+NWell ties) is caught by DRC (LU.a) in the pass block's configuration. `sink_switch_narrow` (the
+sink switch at a tenth of its width, 96.7 mV) is a listed miss, and `swapped_ea_inputs` cannot be
+judged while pm_4ma has no value at fast_hot.
 
 Drawn blocks, each in its own configuration (`signoff/BLOCK.toml`; the overshoot comparator's is
 `cmpo_layout.toml`), with zero DRC errors, an LVS match and capacitance extraction; the row is
@@ -99,24 +102,28 @@ measured on the extracted netlist:
 | cmp | 71.3 x 55.6 | TRIP delay on the 24 mV/ns ramp, at most 0.8 ns | 1.39 ns, bench stops, 1.44 ns (pending) |
 | cmpo | 61.7 x 24.4 | OVR delay at 20 mV/ns, at most 3 ns | 0.92, 1.87, 0.91 ns |
 | sinkclamp | 61.8 x 59.2 | sink current with GATE 0.2 V below VDD, at least 1 mA | 5.52, 9.47, 1.42 mA |
+| core | 224.6 x 144.3 | OUT at which TRIP rises through the drawn FC tap, 735 to 770 mV | 752-754 mV at typical and slow_cold, 744.8 mV at fast_hot |
 
-Figures of the drawn blocks are from runs of each configuration; `make layout-rules` measures LU.b (farthest NMOS Activ 7.7 um from a substrate tie,
-at most 20 um) and the Metal1 and Metal2 wide-line spacing (no line wider than 10 um; M1.e and M2.e
-met) on the five blocks. Pictures: `doc/layout-*.png`.
+The block figures are from runs of each configuration. The core places the five blocks and wires
+FC, FO, TRIP, OVR, GATE, the sense lines and OUT between them (2105 fF of wiring, 160 fF more than
+the blocks alone). A scratch step run at typical on the core's extracted netlist gave 110.3 mV of
+undershoot; the regulator's configuration still simulates the schematic (pending list).
+`make layout-rules` measures LU.b (farthest NMOS Activ 7.7 um from a substrate tie, at most 20 um)
+and the Metal1 and Metal2 wide-line spacing (no line wider than 10 um; M1.e and M2.e met) on the
+six cells. Pictures: `doc/layout-*.png`.
 
-Block benches, run as plain ngspice decks at typical in the second cut (not rerun on this cut):
+Block benches outside the rows, from `make mismatch-blocks` (five samples at typical) and the
+corner crossings (`make crossings`, recorded in `doc/corner-crossings.md`, 8 of 40 runs failing):
 
 | Bench | Figures |
 |---|---|
-| cmp | 0.88 ns from FC crossing VREFS to TRIP, OUT 66.4 mV low at the trip, 18.6 uA |
-| cmpo | 1.05 ns at 4 mA bias, OUT 49.9 mV high at OVR, 1.5 uA at no load |
-| pulse | 20 uA for 50 ns at no load: 27.8 mV dip, back within 1 % in 1485 ns, no TRIP or OVR |
-| softstart | READY at 97.4 % of VREF, 4.0 us after EN; reset in 1.1 ns; 0.44 uA |
+| cmp | 0.80-1.01 ns from FC crossing VREFS to TRIP, OUT 64-70 mV low at the trip, offset -5.4 to 5.0 mV (sigma 3.9 mV), 18.3-19.5 uA |
+| cmpo | 0.90-1.09 ns at 4 mA bias, OUT 45-51 mV high at OVR, offset -5.3 to 1.7 mV (sigma 3.0 mV), 1.4-2.2 uA at no load |
 
 ## Use
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command; read
-`signoff help`), ngspice with the kit's OSDI models, KLayout, Tcl 8.6 with tcltest, and the IHP
+`signoff help`), ngspice with the kit's OSDI models, KLayout, Icarus Verilog, Tcl 8.6 with tcltest, and the IHP
 SG13G2 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF
 OPEN` means that every failure is on `signoff/pending`.
 
@@ -138,17 +145,32 @@ spacing on them, or draw them again with their pictures in `doc/`:
     make layout-rules
     make layout-png
 
-Other targets: `make ratios` regenerates `trim/ratios.tcl` from the divider netlist, and `make
-step-codes` runs the step at trim codes 0 and 15 at slow_cold and writes `doc/step-codes.txt`.
+Extract the model's parameters from block runs at typical and run its load step in Icarus
+(`iverilog -g2012`), printing model.undershoot_mv and model.settle_ns:
+
+    make model
+
+Draw the datasheet's plots into `doc/` from bench runs at typical (installs gnuplot from Debian's
+packages when it is missing):
+
+    make plots
+
+Other targets: `make ratios` regenerates `trim/ratios.tcl` from the divider netlist, `make
+step-codes` runs the step at trim codes 0 and 15 at slow_cold and writes `doc/step-codes.txt`,
+`make crossings` runs each block's bench at the corner crossings and writes
+`doc/corner-crossings.md` (it exits 1 while any crossing fails), and `make mismatch-blocks` runs
+the two comparators over five mismatch samples.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `circuit/` | one hand-written SPICE subcircuit a block; `kahvi_rail.spice` only wires them |
-| `layout/` | KLayout scripts of the kit's PCells for the drawn blocks, and `rules.py`, which measures LU.b and the wide-line spacing on them |
-| `bench/` | ngspice decks of the whole regulator (step, loop, psrr, iq, dc, startup, pulse), block decks (cmp, cmpo, ea, softstart), and the trim bench in Tcl |
+| `circuit/` | one hand-written SPICE subcircuit a block; `kahvi_rail.spice` and `core.spice` only wire them |
+| `layout/` | KLayout scripts of the kit's PCells for the drawn blocks and the core, their shared helpers (`common.py`), and `rules.py`, which measures LU.b and the wide-line spacing on them |
+| `bench/` | ngspice decks of the whole regulator (step, loop, psrr, iq, dc, startup, pulse), block decks (cmp, cmpo, ea, softstart, core), and the trim and model benches in Tcl with their ngspice runner (`spice.tcl`) |
+| `model/` | the real-number SystemVerilog model, its self-checking testbench and the parameter extraction |
 | `trim/` | `pick_code.tcl`, the divider-ratio table and its generator |
-| `tests/` | tcltest cases of the trim procedure, case files, and the planted faults |
-| `signoff/` | the locked limits, the regulator's configuration, one configuration for each drawn block, and the pending list |
-| `doc/` | design notes, the design review table and the layout pictures |
+| `scripts/` | the check run by CI, the corner-crossing runs, the plot generator and the step at extreme codes |
+| `tests/` | tcltest cases of the trim procedure and the model's parameter extraction, their case files, and the planted faults |
+| `signoff/` | the locked limits, the regulator's configuration, one configuration for each drawn block and the core, and the pending list |
+| `doc/` | the datasheet, design notes, the design review table, the corner-crossing record, plots and layout pictures |

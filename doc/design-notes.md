@@ -361,7 +361,7 @@ IPASS at 20 uA, FO rising 20 mV/ns and 200 fF on OVR.
 
 ## Start-up
 
-The soft start filters VREF through 200 kOhm onto 10 pF. Its ready detector is an NMOS pair with
+The soft start filters VREF through 200 kOhm onto 6.7 pF (1.6 us with its loads). Its ready detector is an NMOS pair with
 six fingers on VREFS against three on VREF, which puts the trip at about 97 % of VREF with nothing
 added to either input, and a seventh finger switched in by READY for 0.6 to 0.9 % of hysteresis.
 READY is a NAND with EN, so it falls within 2 ns of EN. READY gates TRIP and OVR in the
@@ -519,3 +519,44 @@ schematic (pending list).
 distance from NMOS N+ Activ to a substrate tie (LU.b, at most 20 um) and the least space beside
 Metal1 and Metal2 lines wider than 0.3/0.39 um and 10 um (M1.e, M1.f, M2.e, M2.f). The farthest
 NMOS Activ is 7.7 um from a tie (divider); no block has a line wider than 10 um.
+
+## Model
+
+The model (model/kahvi_rail.sv) integrates OUT, GATE, EA_OUT and the sink's target in a fixed
+20 ps step, with both comparators as thresholds with hysteresis and a delay. Its 39 parameters are
+measured by block runs in model/extract.tcl at the corner that signoff gives, and the
+testbench runs the step bench's load sequence. At typical it gives 97.5 mV of undershoot against
+the transistors' 89.5 mV.
+
+**Slow-ramp threshold read 11 mV high.** The comparator run stepped FC from regulation onto its
+slow ramp, which coupled through the trip comparator's lead capacitor and tripped it at once. The
+ramp is now approached at 0.5 mV/ns and held for 30 ns first, and the threshold reads 0.44 mV.
+
+**Follower time constant read half its value.** After a step of EA_OUT the filtered pass copies
+pull GATE back over about 120 ns, so the last sample is not the final level. The 63 % point is
+read against the response's peak now (6.8 ns).
+
+**Empty sweeps at the corners.** At slow_cold EA_OUT at 4 mA is 0.092 V, below the pull-up
+sweep's start, and at fast_hot the pass leaks more than 20 uA until EA_OUT is within 0.3 V of VDD.
+Both sweeps now cover the whole range.
+
+**Start-up never idle in the model.** With the ea's no-load slew alone (39 nA into 10 pF) the
+trip and the sink cycled OUT between 0.75 and 0.84 V. The circuit has two more mechanisms, which
+the model now carries with measured parameters: the ea's start-up boost while READY is low, and
+the sink's share onto X, which drags EA_OUT down at each trip.
+
+**OUT sagged to 0.62 V at 4 mA in the model.** The sink settled on its target, where the pass
+gives only 3.4 mA. In the circuit GATE drags the target down by 35 mV, which recovers over about
+200 ns, and 11 uA still flows into X on the target. Both are measured now (SINK_DRAG, SINK_TAU,
+SINK_IX_TARGET). A linear follower then lifted GATE with about 150 uA, where the circuit has its
+4 uA source and the 1/200 copy; the lift is capped at the measured SF_IUP.
+
+**A boost growing with the square of the error cycled.** It gave the no-load loop about 27 times
+its small-signal gm for a few mV of error. The model's boost grows with the fourth power and
+stays below the pair's own current within about 10 mV of balance.
+
+**Model fault.** Cutting the sink's level-shift device by ten lowers the sink's target, so the
+undershoot falls (97.2 mV in the model, 78.6 mV on the transistors), the opposite of the slip
+intended. The planted fault draws it ten times wide instead: the target moves toward VDD, the
+model's undershoot reaches 800 mV (its bench then stops, because OUT does not recover within the
+4 mA hold) and the transistors' 667 mV.
