@@ -155,13 +155,23 @@ proc model_bench {} {
         }
         error "the model's testbench failed: [string trim $reason]"
     }
-    set results [model_figures $output {undershoot_mv settle_ns}]
+    set results [model_figures $output {undershoot_mv}]
+    set settled [regexp -line {^\s*settle_ns\s*=} $output]
+    if {$settled} {
+        set results [dict merge $results [model_figures $output {settle_ns}]]
+    } elseif {![regexp -line {^tb_step: OUT is not back within 1 % .*$} $output note]} {
+        error "the model's testbench printed neither settle_ns nor why it has none"
+    }
 
     foreach {figure value} $figures {
         puts [format "%s = %.6g" $figure $value]
     }
     puts [format "undershoot_mv = %.6g" [dict get $results undershoot_mv]]
-    puts [format "settle_ns = %.6g" [dict get $results settle_ns]]
+    if {$settled} {
+        puts [format "settle_ns = %.6g" [dict get $results settle_ns]]
+    } else {
+        progress "no settling figure: [string range $note 9 end]"
+    }
 }
 
 # Run only as a script, so that the tests can source the procedures.

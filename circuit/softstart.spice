@@ -8,8 +8,8 @@ xr VREF VREFS VSS rhigh w=0.5u l=73.5u b=0 m=1
 xc VREFS VSS cap_cmim w=66.7u l=66.7u
 
 * sense supply headroom
-* S rises once VDD is a PMOS Vsg above VREF at 25 nA in 2u/2u, about twenty times the ea pair's current
-* density, so the pair and its tail have room before VREFS is let go.
+* S rises once VDD is a PMOS Vsg above VREF at 25 nA in 2u/2u, about twenty times the ea
+* pair's current density, so the pair and its tail have room before VREFS is let go.
 xdp S VREF VDD VDD sg13_lv_pmos w=2u l=2u
 xdn S NB VSS VSS sg13_lv_nmos w=0.15u l=6u
 xdip SB S VDD VDD sg13_lv_pmos w=0.3u l=0.13u

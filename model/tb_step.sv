@@ -79,7 +79,8 @@ module tb_step;
     return sum / count;
   endfunction
 
-  // time of the last exit from the 1 % band around final, in ns after start_ns
+  // time of the last exit from the 1 % band around final, in ns after start_ns; -1 when OUT is
+  // still outside the band at the end of the window
   function automatic real settle_after(input real start_ns, input real to_ns, input real final_value);
     real deviation, next_deviation;
     int  last = -1, first = -1, stop = -1;
@@ -91,9 +92,11 @@ module tb_step;
       end
     if (first < 0) $fatal(1, "tb_step: no samples after the edge at %.1f ns", start_ns);
     if (last < 0) return 0.0;
-    if (last == stop)
-      $fatal(1, "tb_step: OUT has not settled %.0f ns after the edge, still outside 1 %% of %.4f V",
-             to_ns - start_ns, final_value);
+    if (last == stop) begin
+      $display("tb_step: OUT has not settled %.0f ns after the edge, still outside 1 %% of %.4f V",
+               to_ns - start_ns, final_value);
+      return -1.0;
+    end
     deviation = $abs(trace_out[last] - final_value) / $abs(final_value);
     next_deviation = $abs(trace_out[last + 1] - final_value) / $abs(final_value);
     return trace_time[last] - start_ns
@@ -219,11 +222,17 @@ module tb_step;
     settle_fall_ns = settle_after(fall_ns, end_ns - 10.0, v_low);
     $display("tb_step: settled %.1f ns after the falling edge", settle_fall_ns);
 
-    // report
+    // report; a settling time counts only where OUT came back within 1 % of its level before
+    // the step, as in the transistor bench
+    $display("undershoot_mv = %.3f", undershoot_mv);
     settle_ns = settle_rise_ns > settle_fall_ns ? settle_rise_ns : settle_fall_ns;
     if (settle_ns != settle_ns) $fatal(1, "tb_step: settling time is not a number");
-    $display("undershoot_mv = %.3f", undershoot_mv);
-    $display("settle_ns = %.2f", settle_ns);
+    if (settle_rise_ns < 0.0 || settle_fall_ns < 0.0 ||
+        $abs(v_high - v_pre) >= 0.01 * v_pre || $abs(v_low - v_pre) >= 0.01 * v_pre)
+      $display("tb_step: OUT is not back within 1 %% of %.4f V after both edges (%.4f and %.4f V), so no settling time is given",
+               v_pre, v_high, v_low);
+    else
+      $display("settle_ns = %.2f", settle_ns);
     $finish;
   end
 

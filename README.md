@@ -78,7 +78,7 @@ are in `signoff/pending`.
 | startup_settle | at most 20 us | no value (re-enable not regulating) | all | schematic | missed |
 | startup_overshoot | at most 80 mV | no value | all | schematic | missed |
 | model_undershoot | at most 120 mV | 97.5 mV | typical | model | met |
-| model_settle | at most 150 ns | 754 ns | typical | model | missed |
+| model_settle | at most 150 ns | no value: OUT 1.197 V at the end of the falling edge's window (754 ns after the rising edge) | typical | model | missed |
 | undershoot_stretch | at most 80 mV | as undershoot | | schematic | printed only |
 | trim_stretch | at most 0.5 % | no value | | schematic | printed only |
 | model_agreement_mv (goal) | at most 15 mV | 8.0 mV (97.5 against 89.5 mV) | typical | model and schematic | met |
@@ -86,7 +86,7 @@ are in `signoff/pending`.
 Planted faults: `cmp_tail_wide` (the trip comparator's input tail ten times wide) is aimed at iq
 and is caught (191 uA); `lead_to_vss` (the trip comparator's lead returned to VSS) is aimed at
 function_tt and is caught (122.4 mV); `sink_shift_wide` (the sink's level-shift device drawn ten
-times wide) is aimed at the model's undershoot; `no_well_ties` (the pass device drawn without its
+times wide) is aimed at the model's undershoot and is caught (799.6 mV in the model); `no_well_ties` (the pass device drawn without its
 NWell ties) is caught by DRC (LU.a) in the pass block's configuration. `sink_switch_narrow` (the
 sink switch at a tenth of its width, 96.7 mV) is a listed miss, and `swapped_ea_inputs` cannot be
 judged while pm_4ma has no value at fast_hot.

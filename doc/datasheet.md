@@ -64,7 +64,7 @@ estimated wire loads) and, for the model rows, from `signoff sim signoff/kahvi-r
 | Start-up settling from a 10 us ramp | at most 20 us | no value (27 us after the ramp in scratch runs; the re-enable does not settle) | all | schematic | startup bench | missed |
 | Start-up overshoot | at most 80 mV | no value (371 mV at typical in a scratch run) | all | schematic | startup bench | missed |
 | Model undershoot | at most 120 mV | 97.5 mV | typical | model | model bench | met |
-| Model settling | at most 150 ns | 754 ns | typical | model | model bench | missed |
+| Model settling | at most 150 ns | no value (OUT 1.197 V at the end of the falling edge's window; 754 ns after the rising edge) | typical | model | model bench | missed |
 | Model agreement with function_tt (goal) | at most 15 mV | 8.0 mV | typical | model and schematic | model and step benches | met |
 
 The extracted core was simulated once in the load step at typical (scratch run, not in CI):

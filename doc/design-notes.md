@@ -526,7 +526,9 @@ The model (model/kahvi_rail.sv) integrates OUT, GATE, EA_OUT and the sink's targ
 20 ps step, with both comparators as thresholds with hysteresis and a delay. Its 39 parameters are
 measured by block runs in model/extract.tcl at the corner that signoff gives, and the
 testbench runs the step bench's load sequence. At typical it gives 97.5 mV of undershoot against
-the transistors' 89.5 mV.
+the transistors' 89.5 mV. Like the step bench, its testbench gives no settling time when OUT is
+not back within 1 % of its level before the step at the end of a window; the first cut stopped
+with an error there, which left a planted fault with no undershoot figure to fail.
 
 **Slow-ramp threshold read 11 mV high.** The comparator run stepped FC from regulation onto its
 slow ramp, which coupled through the trip comparator's lead capacitor and tripped it at once. The
