@@ -8,14 +8,14 @@ slow, accurate error-amplifier loop sets the DC output, and a comparator-driven 
 only on large load steps.
 
 This is the fourth transistor cut. It is not signed off. From a 10 us supply ramp it reaches
-regulation at every corner and holds the 0 to 4 mA step within 89.5 mV at typical (function_tt,
-met), its DC error is 0.15 % at typical and 0.24 % at slow_cold, and its loop margins are 67 to
-111 deg where they could be read. It misses the start-up rows, the 4 to 0.5 mA edge, PSRR, settling
-and the no-load output at fast_hot (6.9 %). The core is drawn as one cell that places and wires
-the pass device, the sink and clamp, both comparators and the divider, and it passes DRC and LVS.
-The real-number SystemVerilog model takes its parameters from block runs and agrees with the
-transistors' undershoot within 8 mV at typical. Every open row is listed in `signoff/pending`; the
-user guide is `doc/datasheet.md`.
+regulation at typical and slow_cold (at fast_hot OUT rests 6.9 % high at no load), it holds the 0 to
+4 mA step within 89.5 mV at typical (function_tt, met), its DC error is 0.15 % at typical and 0.24 %
+at slow_cold, and its loop margins are 67 to 111 deg where they could be read. It misses the
+start-up rows, the 4 to 0.5 mA edge, PSRR, settling and the no-load output at fast_hot (6.9 %). The
+core is drawn as one cell that places and wires the pass device, the sink and clamp, both
+comparators and the divider, and it passes DRC and LVS. The real-number SystemVerilog model takes
+its parameters from block runs and agrees with the transistors' undershoot within 8 mV at typical.
+Every open row is listed in `signoff/pending`; the user guide is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -83,13 +83,13 @@ are in `signoff/pending`.
 | trim_stretch | at most 0.5 % | no value | | schematic | printed only |
 | model_agreement_mv (goal) | at most 15 mV | 8.0 mV (97.5 against 89.5 mV) | typical | model and schematic | met |
 
-Planted faults: `cmp_tail_wide` (the trip comparator's input tail ten times wide) is aimed at iq
-and is caught (191 uA); `lead_to_vss` (the trip comparator's lead returned to VSS) is aimed at
+Planted faults: `cmp_tail_wide` (the trip comparator's input tail ten times wide) is aimed at iq and
+is caught (191 uA); `lead_to_vss` (the trip comparator's lead returned to VSS) is aimed at
 function_tt and is caught (122.4 mV); `sink_shift_wide` (the sink's level-shift device drawn ten
-times wide) is aimed at the model's undershoot and is caught (799.6 mV in the model); `no_well_ties` (the pass device drawn without its
-NWell ties) is caught by DRC (LU.a) in the pass block's configuration. `sink_switch_narrow` (the
-sink switch at a tenth of its width, 96.7 mV) is a listed miss, and `swapped_ea_inputs` cannot be
-judged while pm_4ma has no value at fast_hot.
+times wide) is aimed at the model's undershoot and is caught (799.6 mV in the model); `no_well_ties`
+(the pass device drawn without its NWell ties) is caught by DRC (LU.a) in the pass block's
+configuration. `sink_switch_narrow` (the sink switch at a tenth of its width, 96.7 mV) is a listed
+miss, and `swapped_ea_inputs` cannot be judged while pm_4ma has no value at fast_hot.
 
 Drawn blocks, each in its own configuration (`signoff/BLOCK.toml`; the overshoot comparator's is
 `cmpo_layout.toml`), with zero DRC errors, an LVS match and capacitance extraction; the row is
