@@ -132,8 +132,9 @@ are in the design notes. The figures of the full ``signoff run`` are in the READ
    * - R14. The fast-path window was taken from the nominal trip.
      - High
      - The comparator's trip depth is 66 to 73 mV over the corners (not the 63 mV 3 sigma
-       budget with offsets added). The step at codes 0 and 15 at slow_cold was not run.
-     - cmp bench at three corners; ``make step-codes`` not run in this round.
+       budget with offsets added). At slow_cold the sink does not catch the step at any code.
+     - cmp bench at three corners; ``make step-codes``: 589 and 635 mV of undershoot at codes 0
+       and 15 at slow_cold (608 to 630 mV at code 8).
    * - R15. A capacitive boost from a dark rest gives almost nothing.
      - High
      - The comparators' leads couple onto the mirror diode, which carries current. The
