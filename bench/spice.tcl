@@ -41,3 +41,17 @@ proc spice_run {folder name lines {extra {}}} {
     close $file
     return [list $failed $log]
 }
+
+# Run a deck as spice_run does and return its log, or raise an error on the first line that the
+# caller's fault reader finds, or on ngspice's own failure.
+proc spice_checked {folder name lines faults {extra {}}} {
+    lassign [spice_run $folder $name $lines $extra] failed log
+    set found [$faults $log]
+    if {[llength $found] > 0} {
+        error "ngspice on $name.sp: [lindex $found 0]"
+    }
+    if {$failed} {
+        error "ngspice failed on $name.sp: [lindex [split [string trim $log] \n] end]"
+    }
+    return $log
+}

@@ -78,15 +78,7 @@ proc log_faults {log} {
 # Run one deck in a folder and return its measures.
 # A deck must run exactly one analysis, at the temperature it asks for.
 proc run_deck {folder name lines temp measures} {
-    lassign [spice_run $folder $name $lines] failed log
-
-    set faults [log_faults $log]
-    if {[llength $faults] > 0} {
-        error "ngspice on $name.sp: [lindex $faults 0]"
-    }
-    if {$failed} {
-        error "ngspice failed on $name.sp: [lindex [split [string trim $log] \n] end]"
-    }
+    set log [spice_checked $folder $name $lines log_faults]
     set temps [regexp -all -inline -line {Doing analysis at TEMP = (\S+)} $log]
     if {[llength $temps] != 2} {
         error "$name.sp ran [expr {[llength $temps] / 2}] analyses, not one"

@@ -266,15 +266,7 @@ proc bias_lines {setup} {
 # Write a deck, run ngspice on it in the run folder and return its log.
 # Every analysis must run at the corner's temperature.
 proc run_spice {setup name lines} {
-    lassign [spice_run [dict get $setup folder] $name $lines [list "set ng_nomodcheck"]] failed log
-
-    set faults [spice_faults $log]
-    if {[llength $faults] > 0} {
-        error "ngspice on $name.sp: [lindex $faults 0]"
-    }
-    if {$failed} {
-        error "ngspice failed on $name.sp: [lindex [split [string trim $log] \n] end]"
-    }
+    set log [spice_checked [dict get $setup folder] $name $lines spice_faults [list "set ng_nomodcheck"]]
     set temps [regexp -all -inline -line {Doing analysis at TEMP = (\S+)} $log]
     if {[llength $temps] == 0} {
         error "$name.sp ran no analysis"
@@ -667,6 +659,23 @@ proc sink_figures {rows vdd gate_low} {
     return [dict create imax $imax vsg [expr {$vdd - $balance}]]
 }
 
+# Sink and clamp with the pass block for its clamp copy, OUT at 0.8 V, the ea's tail and output
+# and the overshoot comparator's bias held, X at the ea's no-load level, OVR low; GATE and TRIP
+# are the caller's sources.
+proc sink_fixture {vdd levels gate trip} {
+    list \
+        "xsc vdd 0 trip ovr nb pb icl gate x sinkclamp" \
+        "xpass vdd 0 gate out tail ea_out iso icl pass" \
+        "vout out 0 0.8" \
+        "vtail tail 0 [expr {$vdd - 0.2}]" \
+        "vea ea_out 0 0.4" \
+        "viso iso 0 0.4" \
+        "vgate gate 0 $gate" \
+        "vtrip trip 0 $trip" \
+        "vovr ovr 0 0" \
+        "vx x 0 [dict get $levels X_LO]"
+}
+
 # Sink with TRIP high, GATE swept from near the supply down past the sink's target, then the
 # clamp with OVR high and low at the 4 mA gate level. The pass block is there for its clamp
 # copy, X is held at the ea's no-load level.
@@ -678,16 +687,7 @@ proc extract_sink {setup levels} {
     set lines [concat [deck_head $setup "sink and clamp"] [bias_lines $setup]]
     lappend lines \
         "* sink and clamp on a held GATE" \
-        "xsc vdd 0 trip ovr nb pb icl gate x sinkclamp" \
-        "xpass vdd 0 gate out tail ea_out iso icl pass" \
-        "vout out 0 0.8" \
-        "vtail tail 0 [expr {$vdd - 0.2}]" \
-        "vea ea_out 0 0.4" \
-        "viso iso 0 0.4" \
-        "vgate gate 0 $gate_low" \
-        "vtrip trip 0 $vdd" \
-        "vovr ovr 0 0" \
-        "vx x 0 [dict get $levels X_LO]" \
+        {*}[sink_fixture $vdd $levels $gate_low $vdd] \
         "" \
         ".control" \
         "set numdgt=10" \
@@ -757,16 +757,8 @@ proc extract_sink_drag {setup levels target} {
     set lines [concat [deck_head $setup "sink target drag"] [bias_lines $setup]]
     lappend lines \
         "* sink on a driven GATE" \
-        "xsc vdd 0 trip ovr nb pb icl gate x sinkclamp" \
-        "xpass vdd 0 gate out tail ea_out iso icl pass" \
-        "vout out 0 0.8" \
-        "vtail tail 0 [expr {$vdd - 0.2}]" \
-        "vea ea_out 0 0.4" \
-        "viso iso 0 0.4" \
-        "vgate gate 0 pwl(0 $gate_low 10.2n $gate_low 10.7n $target)" \
-        "vtrip trip 0 pwl(0 0 10n 0 10.1n $vdd)" \
-        "vovr ovr 0 0" \
-        "vx x 0 [dict get $levels X_LO]" \
+        {*}[sink_fixture $vdd $levels "pwl(0 $gate_low 10.2n $gate_low 10.7n $target)" \
+            "pwl(0 0 10n 0 10.1n $vdd)"] \
         "" \
         ".options method=gear reltol=1e-4" \
         ".control" \

@@ -454,6 +454,17 @@ whose large-signal current at no load is two orders above its tail, or a sink sc
 at the moment of the trip. The re-enable is not mended by any of these: OUT is 0.90 to 0.93 V at
 56-60 us in every variant.
 
+**Step bench settling read against a level OUT had not reached.** The falling edge's settling
+(757 ns at typical) was measured against the mean of the window's last 100 ns, while OUT was still
+1.15 V there and falling 35 mV/us. The bench now gives a settling time only where the end of each
+window is within 1 % of the regulated level before the step. In its first version the test used
+`<` inside a `let`, which ngspice takes as a redirection, and every step run stopped on a missing
+vector; it uses `lt` now.
+
+**Loop bench sign check.** The opened loop's phase was read at 10 Hz, the sweep's first point, and
+a dominant pole below 10 Hz would fail the check with no fault in the loop. The sweep starts at
+10 mHz.
+
 **No-load output high at fast_hot (function row), again.** Operating points read at 44 us of a
 no-load run at fast_hot showed the second-stage NMOS (48/4) sinking 0.60 uA with X at 17 mV,
 against 0.39 uA from the load source and 0.21 uA from the 1/100 pass copy, so EA_OUT stopped at
