@@ -69,8 +69,8 @@ are in the design notes. The figures of the full ``signoff run`` are in the READ
    * - C1. A sink sized by charge for the 0 to 4 mA step overdrives GATE on a 0 to 1 mA step.
      - High
      - The target sink lands at the 4 mA level on any step, so a 0 to 1 mA step still
-       overshoots. The 0 to 1, 2 to 4 and 4 to 2 mA edges are not in the step bench yet.
-     - Not run in this round (pending list).
+       overshoots. Not fixed (C10).
+     - Scratch copy of the light deck at typical: OUT 0.747 to 0.960 V for 1.9 us, then at rest.
    * - C2. Neither the load-tracked tail nor a drag on EA_OUT moves the Miller charge within
        100 ns.
      - High
@@ -176,3 +176,7 @@ are in the design notes. The figures of the full ``signoff run`` are in the READ
      - The patch was made again from the current top level; ``git apply --check`` on every
        fault patch is part of reading a change.
      - faults in the regulator's signoff run.
+   * - C10. Any light-load trip lands GATE at the 4 mA level.
+     - High
+     - Not fixed: three attempts (design notes) held light loads only by delaying the 4 mA sink.
+     - light bench: 394.8 mV at typical, 276.3 mV at slow_cold.

@@ -7,13 +7,16 @@ fast-transient design (*Output-capacitorless LDO with a high-slew-rate static co
 slow, accurate error-amplifier loop sets the DC output, and a comparator-driven fast path acts
 only on large load steps.
 
-This is the fourth transistor cut. It is not signed off. From a 10 us supply ramp it reaches
-regulation at typical and slow_cold (at fast_hot OUT rests 6.9 % high at no load), it holds the 0 to
-4 mA step within 89.5 mV at typical (function_tt, met), its DC error is 0.15 % at typical and 0.24 %
-at slow_cold, and its loop margins are 67 to 111 deg where they could be read. It misses the
-start-up rows, the 4 to 0.5 mA edge, PSRR, settling and the no-load output at fast_hot (6.9 %). The
-core is drawn as one cell that places and wires the pass device, the sink and clamp, both
-comparators and the divider, and it passes DRC and LVS. The real-number SystemVerilog model takes
+This is the fourth transistor cut. It is not signed off. From a 10 us supply ramp the nominal
+sample reaches regulation at typical and slow_cold; at no load and -20 C, fast parts and some
+mismatch samples stay in a TRIP sawtooth instead (pending list), and at fast_hot OUT rests 6.9 %
+high at no load. It holds the 0 to 4 mA step within 89.5 mV at typical (function_tt, met), its DC
+error is 0.15 % at typical and 0.24 % at slow_cold, and its loop margins are 67 to 111 deg where
+they could be read. It misses the start-up rows, the 4 to 0.5 mA edge, PSRR, settling, trim, the
+no-load output at fast_hot (6.9 %) and the light-load rows: any trip lands GATE at the 4 mA level,
+so slow and light load changes throw OUT out of the 120 mV band. The core is drawn as one cell
+that places and wires the pass device, the sink and clamp, both comparators and the divider, and
+it passes DRC and LVS. The real-number SystemVerilog model takes
 its parameters from block runs and agrees with the transistors' undershoot within 8 mV at typical.
 Every open row is listed in `signoff/pending`; the user guide is `doc/datasheet.md`.
 
@@ -47,8 +50,8 @@ Every open row is listed in `signoff/pending`; the user guide is `doc/datasheet.
 |---|---|---|---|
 | VDD, VSS | supply | 1.08-1.32 V, 0 V | supply and ground |
 | VREF | input | 0.6 V | reference from the bench |
-| IBIAS | input | 1 uA into the pin | bias current |
-| EN | input | 0 or VDD | enable; low turns the bias off and resets the soft start |
+| IBIAS | input | 1 uA into the pin | bias current; it must be present before EN is driven high |
+| EN | input | 0 or VDD | enable; low turns the bias off and resets the soft start. Drive EN high only once IBIAS is present: with EN high and no bias current the pass is not held off, and OUT can rise to VDD |
 | TRIM3..TRIM0 | input | 0 or VDD | trim code 0-15, code 8 nominal, about 0.39 % a step |
 | OUT | output | 0.8 V | regulated output, 0 to 4 mA |
 
@@ -62,6 +65,12 @@ from a 10 us supply ramp and checks that OUT is idle before its event. "No value
 stopped with an error, which counts as a failure; the reasons, read from run logs and waveforms,
 are in `signoff/pending`.
 
+The light_band and light_rest rows are the project's own and sit in `signoff/kahvi-rail.toml`. The
+120 mV window of the specification's load step applies to every gentler or smaller change within 0 to
+4 mA, so the light bench steps the load from no load to 0.2 mA and back with 10 ns edges and then
+ramps it to 4 mA over 20 us, and asks OUT to stay within 0.68 to 0.92 V and to be at rest at the
+end of each hold.
+
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | function_tt | at most 120 mV | 89.5 mV | typical | schematic | met |
@@ -72,11 +81,13 @@ are in `signoff/pending`.
 | pm_noload | at least 45 deg | 67.4 deg typical, 72.9 deg slow_cold; no value at fast_hot (OUT 0.855 V at no load) | fast_hot | schematic | missed |
 | pm_4ma | at least 45 deg | 104.9 deg slow_cold, 111.1 typical; no value at fast_hot (the bench fails on its no-load part) | fast_hot | schematic | missed |
 | psrr | at least 18 dB | -14.2 dB; -10.1 typical | slow_cold | schematic | missed |
-| trim | at most 1.0 % | no value (runs capped at 12 s) | all | schematic | missed |
+| trim | at most 1.0 % | missed: with the code held at 8, OUT at no load and 85 C lies above the 1 % band at typical process (0.8137 V at 1.32 V) and at fast process (5.4 to 6.9 %); no figure in CI (runs capped at 12 s) | typical, fast_hot | schematic | missed |
 | untrimmed (stretch) | reported | no value | all | schematic | printed only |
 | function | at most 3.0 % | 6.9 %; typical 0.15 %, slow_cold 0.24 % | fast_hot | schematic | missed |
 | startup_settle | at most 20 us | no value (re-enable not regulating) | all | schematic | missed |
 | startup_overshoot | at most 80 mV | no value | all | schematic | missed |
+| light_band | within 120 mV of 0.8 V | 394.8 mV (OUT 0.748 to 1.195 V); slow_cold 276.3 mV; no value at fast_hot (not idle) | typical | schematic | missed |
+| light_rest | no hold of the light bench unsettled | 2 of 3 at typical and slow_cold; no value at fast_hot | typical, slow_cold | schematic | missed |
 | model_undershoot | at most 120 mV | 97.5 mV | typical | model | met |
 | model_settle | at most 150 ns | no value: OUT 1.197 V at the end of the falling edge's window (754 ns after the rising edge) | typical | model | missed |
 | undershoot_stretch | at most 80 mV | as undershoot | | schematic | printed only |
@@ -167,7 +178,7 @@ the two comparators over five mismatch samples.
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a block; `kahvi_rail.spice` and `core.spice` only wire them |
 | `layout/` | KLayout scripts of the kit's PCells for the drawn blocks and the core, their shared helpers (`common.py`), and `rules.py`, which measures LU.b and the wide-line spacing on them |
-| `bench/` | ngspice decks of the whole regulator (step, loop, psrr, iq, dc, startup, pulse), block decks (cmp, cmpo, ea, softstart, core), and the trim and model benches in Tcl with their ngspice runner (`spice.tcl`) |
+| `bench/` | ngspice decks of the whole regulator (step, light, loop, psrr, iq, dc, startup, pulse), block decks (cmp, cmpo, ea, softstart, core), and the trim and model benches in Tcl with their ngspice runner (`spice.tcl`) |
 | `model/` | the real-number SystemVerilog model, its self-checking testbench and the parameter extraction |
 | `trim/` | `pick_code.tcl`, the divider-ratio table and its generator |
 | `scripts/` | the check run by CI, the corner-crossing runs, the plot generator and the step at extreme codes |

@@ -36,8 +36,8 @@ short 8, 4, 2 and 1 units below the taps, about 0.39 % a code.
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, 0 V | supply and ground |
 | VREF | input | 0.6 V | reference, from a reference block or the bench |
-| IBIAS | input | 1 uA into the pin | bias current into an on-cell NMOS diode (2/2 um) |
-| EN | input | 0 or VDD | enable; low turns the bias off, holds the pass off and resets the soft start |
+| IBIAS | input | 1 uA into the pin | bias current into an on-cell NMOS diode (2/2 um); it must be present before EN is driven high |
+| EN | input | 0 or VDD | enable; low turns the bias off, holds the pass off and resets the soft start. Drive EN high only once IBIAS is present: with EN high and no bias current the pass is not held off, and OUT can rise to VDD |
 | TRIM3..TRIM0 | input | 0 or VDD | trim code 0 to 15, 8 nominal |
 | OUT | output | 0.8 V | regulated output, 0 to 4 mA |
 
@@ -60,15 +60,26 @@ estimated wire loads) and, for the model rows, from `signoff sim signoff/kahvi-r
 | PSRR at 1 MHz, 4 mA | at least 18 dB | -14.2 dB (typical -10.1 dB) | slow_cold | schematic | psrr bench | missed |
 | Quiescent current, no load | at most 60 uA | 50.7 uA | typical | schematic | iq bench | met |
 | Output error at mid code, 0 to 4 mA (function) | at most 3 % | 6.9 % (typical 0.15 %, slow_cold 0.24 %) | fast_hot | schematic | dc bench | missed |
-| Output error after trim | at most 1 % | no value (runs capped) | all | schematic | trim bench | missed |
-| Start-up settling from a 10 us ramp | at most 20 us | no value (27 us after the ramp in scratch runs; the re-enable does not settle) | all | schematic | startup bench | missed |
+| Output error after trim | at most 1 % | missed: with the code held at 8, OUT at no load and 85 C lies above the 1 % band at typical process (0.8137 V at 1.32 V) and at fast process (5.4 to 6.9 %), the no-load rest of the function row; CI gives no figure (runs capped) | typical and fast_hot | schematic | start-up transients and dc bench | missed |
+| Start-up settling from a 10 us ramp | at most 20 us | no value (27 us from the start of the ramp in scratch runs; the re-enable does not settle) | all | schematic | startup bench | missed |
 | Start-up overshoot | at most 80 mV | no value (371 mV at typical in a scratch run) | all | schematic | startup bench | missed |
+| Light and slow load changes from no load: 0 to 0.2 mA and back in 10 ns, 0 to 4 mA in 20 us (light_band) | within 120 mV of 0.8 V | 394.8 mV (OUT 0.748 to 1.195 V); slow_cold 276.3 mV; no value at fast_hot | typical | schematic | light bench | missed |
+| Holds of the light bench not at rest at their end (light_rest) | none | 2 of 3 at typical and slow_cold | typical, slow_cold | schematic | light bench | missed |
 | Model undershoot | at most 120 mV | 97.5 mV | typical | model | model bench | met |
 | Model settling | at most 150 ns | no value (OUT 1.197 V at the end of the falling edge's window; 754 ns after the rising edge) | typical | model | model bench | missed |
 | Model agreement with function_tt (goal) | at most 15 mV | 8.0 mV | typical | model and schematic | model and step benches | met |
 
 The extracted core was simulated once in the load step at typical (scratch run, not in CI):
 110.3 mV of undershoot and 389.9 mV of overshoot.
+
+Slow and light load changes throw OUT out of the 120 mV band in this cut. Every trip of the
+comparator lets the sink pull GATE to its 4 mA level, whatever the load. From no load, a 0.2 mA
+step lifts OUT to about 1.05 V in a 130 to 150 ns sawtooth until the error amplifier reaches the
+load (about 4.5 us at typical), a 0 to 4 mA ramp over 20 us reaches 1.09 V, and once a light load
+is removed OUT stays near 1.19 V for several microseconds, because the clamp acts only above
+0.5 mA of pass current (light bench, typical). A 0 to 1 mA step behaves the same way (OUT up to
+0.96 V, scratch run at typical). Do not rely on the band for any load change other than the
+rows in the table.
 
 ## Curves
 
@@ -126,8 +137,10 @@ The code is picked once per part at 1.2 V, 27 C and 2 mA, from one reading of OU
 (8), and then held. `trim/pick_code.tcl` predicts OUT for every code from the divider ratios in
 `trim/ratios.tcl` (generated from the divider netlist by `make ratios`) and picks the code nearest
 0.8 V; on a tie the code nearer 8 wins, then the lower code. A reading that is not exactly one finite number is refused. The
-trim row is not met in CI: a sample of the trim bench needs more than 6 minutes, and its runs are
-capped (pending list).
+trim row is missed: with the code held at 8, OUT at no load and 85 C lies above the 1 % band at
+typical and fast process, the no-load rest of the function row. CI gives no figure for it,
+because a sample of the trim bench needs more than 6 minutes and its runs are capped (pending
+list).
 
 ## Start-up and enable
 
@@ -135,6 +148,8 @@ From a supply ramp, the soft start holds the ea's X node and VREFS at VSS until 
 against VREF turns on (VDD about 0.93 V at typical). The pass stays off during that time. VREFS
 then rises through 200 kOhm onto the soft-start capacitor, and READY releases TRIP and OVR once
 VREFS is within 3 % of VREF. While EN is low, the bias is off, GATE and EA_OUT are pulled to VDD,
-and OUT falls through the divider's 20 uA. The start-up rows are not met: at typical OUT
-overshoots to about 1.17 V before it settles (27 us), and after a re-enable OUT does not settle
-within 19 us. Do not rely on a bounded start-up overshoot in this cut.
+and OUT falls through the divider's 20 uA. The start-up rows are not met. From a 10 us supply
+ramp the nominal sample reaches regulation at typical and slow_cold, after overshooting to about
+1.17 V at typical and settling 27 us from the start of the ramp. At no load and -20 C, fast parts
+and some mismatch samples stay in a TRIP sawtooth instead (pending list), and after a re-enable
+OUT does not settle within 19 us. Do not rely on a bounded start-up overshoot in this cut.

@@ -232,6 +232,67 @@ typical, the figure the first cut's AC analysis gave (R10). At 10 mV of ripple O
 and reached the clamp.
 
 
+### Fourth round: light and slow load changes
+
+The light bench (`bench/light.sp`) keeps the step bench's supply ramp, pins and load mirror and,
+from the idle no-load state, steps the load from 0 to 0.2 mA and back with 10 ns edges (40 and
+45 us), then ramps it from 0 to 4 mA in 20 us (55 to 75 us). Its row holds OUT within 120 mV of
+0.8 V. The entries below come from scratch copies of the light and step decks at typical with
+OUT, GATE, EA_OUT, X, TRIP, OVR and the comparator's internal nodes saved, run with a 5 ns step
+limit; on the committed circuit that limit gave the same extremes as the decks' own 0.5 ns
+(0.2 mA step: 1.19486 against 1.19483 V; load step: 89.50 against 89.47 mV).
+
+**Every trip lands GATE at the 4 mA level.** At 0.2 mA the comparator trips with OUT 35 mV low
+(its lead advances the trip on the 3 mV/ns fall). The sink takes GATE from 0.97 to 0.80 V within
+about 2 ns whatever the load, the pass puts about 10 pC into the 40 pF, and OUT reaches 1.05 V.
+The follower lifts GATE back with its 4 uA source alone, to about 0.90 V in 40 ns, where the pass
+gives less than 0.2 mA, and OUT falls to the trip again 130 to 150 ns later. EA_OUT dips 0.1 V at
+each trip but is back above its former level within 10 ns, so the ea needs about 4.5 us to reach
+the load. After the return to no load OUT stays near 1.19 V for more than 5 us, because the clamp
+counts only pass current above 0.5 mA and stays dark. The committed circuit gives 394.8 mV at
+typical (OUT 0.748 to 1.195 V) and 276.3 mV at slow_cold; at fast_hot the bench stops at its idle
+check, with OUT resting at 0.855 V. A 0 to 1 mA step with 10 ns edges from the same idle state
+(scratch run at typical) goes the same way: TRIP and OVR take turns for 1.9 us with OUT between
+0.747 and 0.960 V, and OUT rests at 0.800 V from 42.5 us.
+
+At the moment of the trip the two loads differ only in OUT's slope, about 35 mV/ns at 4 mA and
+4.5 mV/ns at 0.2 mA. The only biased node that carries the slope is the trip comparator's mirror
+diode, through the lead. Its current goes from 4.7 uA at rest to 6 uA at a 0.2 mA trip and 8 uA
+at a 4 mA trip, so the two cases separate only at the trip itself, and any detector on that node
+decides after TRIP. A capacitor from OUT onto a diode of its own starts dark: the diode needs 0.1
+to 0.3 V of swing before it carries the slope current, and OUT falls that far first.
+
+Three attempts were run; none was kept.
+
+1. **Slope-sensing sink and clamp.** The fixed target was replaced by currents mirrored from 2 to
+   5 pF capacitors on OUT into PMOS (fall) and NMOS (rise) diodes, steered onto GATE while TRIP
+   or OVR is high, with Miller shares on X. Switch nodes precharged to GATE and VDD first kicked X
+   at every trip and held OUT in a 0.75 to 0.85 V sawtooth at no load. With the nodes steered,
+   the 0.2 mA step dipped to 0.61 V before the dark sensor caught it and OUT sat at 0.68 V for
+   1.5 us, and the 0 to 4 mA step fell 241 to 345 mV. A fixed 4 uA Miller transfer while TRIP or
+   OVR was high made a 2 us relaxation cycle at no load (0.67 to 1.19 V).
+2. **Gentle sink, 4 mA target only on fast falls.** A thirtieth of the target device (10 um,
+   about 0.15 mA) pulled GATE while TRIP was high, and the full sink also needed FAST, a copy of
+   the comparator's mirror-diode current against NB units. The 0.2 mA step then stayed within
+   0.740 to 0.810 V and the 20 us ramp within 0.752 to 0.829 V at typical. FAST came 1 to 2 ns
+   after TRIP on the 0 to 4 mA step, whose undershoot rose to 138 to 185 mV; a second lead
+   capacitor from OUT onto the mirror diode did not bring FAST forward (176 mV). The return to no
+   load still reached 1.09 to 1.19 V, because the overshoot comparator, biased by the pass
+   current, releases OVR as soon as the clamp turns the pass off, so the clamp acts in pulses.
+3. **Full sink at every trip, GATE restored at release.** Unless FAST had been latched during the
+   trip, a 20 um PMOS lifted GATE for about 1 ns after TRIP fell (TRIP delayed through 100 kOhm
+   and 20 fF), and in a second version only below 0.5 mA of filtered pass current. The detector
+   missed the first trip of the 0 to 4 mA step, the restore turned the pass off at 4 mA, and OUT
+   fell to 0.58 V (253 to 389 mV of undershoot).
+
+The clamp of attempts 2 and 3 lifted GATE by 30 uA while OVR was high and moved equal 4 uA
+currents out of X and into EA_OUT. Current taken from X alone drives X below the second stage's
+conduction, and further pull then drags EA_OUT down through the Miller capacitor. With the
+committed sink this clamp brought the 4 to 2 mA overshoot from 260 to 49 mV at 90.5 mV of
+undershoot, but it leaves the light-load trip as it is, so it was not kept on its own. The row
+stays open (pending list). A sink whose strength follows OUT's slope at the trip needs a second
+decision stage as fast as the comparator's own, which costs about the 9 uA of its second stage,
+nearly all of what the quiescent row leaves.
 
 ## Comparator
 
