@@ -37,7 +37,8 @@ vload out lm 0
 .control
 set num_threads=1
 save v(out) i(vload) v(vdd) v(xdut.xcore.trip) v(xdut.xcore.ovr)
-tran 50p 77u 0 2n
+* a 5 ns step limit gives the extremes of a 2 ns limit within 0.2 mV
+tran 50p 77u 0 5n
 let tend = time[length(time) - 1]
 if tend < 77u * 0.999
   echo "Error: light bench, the transient stopped at $&tend s"
