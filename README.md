@@ -7,18 +7,18 @@ fast-transient design (*Output-capacitorless LDO with a high-slew-rate static co
 slow, accurate error-amplifier loop sets the DC output, and a comparator-driven fast path acts
 only on large load steps.
 
-This is the fourth transistor cut. It is not signed off. From a 10 us supply ramp the nominal
-sample reaches regulation at typical and slow_cold; at no load and -20 C, fast parts and some
-mismatch samples stay in a TRIP sawtooth instead (pending list), and at fast_hot OUT rests 6.9 %
-high at no load. It holds the 0 to 4 mA step within 89.5 mV at typical (function_tt, met), its DC
-error is 0.15 % at typical and 0.24 % at slow_cold, and its loop margins are 67 to 111 deg where
-they could be read. It misses the start-up rows, the 4 to 0.5 mA edge, PSRR, settling, trim, the
-no-load output at fast_hot (6.9 %) and the light-load rows: any trip lands GATE at the 4 mA level,
-so slow and light load changes throw OUT out of the 120 mV band. The core is drawn as one cell
-that places and wires the pass device, the sink and clamp, both comparators and the divider, and
-it passes DRC and LVS. The real-number SystemVerilog model takes
-its parameters from block runs and agrees with the transistors' undershoot within 8 mV at typical.
-Every open row is listed in `signoff/pending`; the user guide is `doc/datasheet.md`.
+This is the fourth transistor cut. It is not signed off. From a 10 us supply ramp the nominal sample
+reaches regulation at typical and slow_cold; at no load and -20 C, fast parts and some mismatch
+samples stay in a TRIP sawtooth instead (pending list), and at fast_hot OUT rests 6.9 % high at no
+load. It holds the 0 to 4 mA step within 89.5 mV at typical (function_tt, met), its DC error is
+0.15 % at typical and 0.24 % at slow_cold, and its loop margins are 67 to 111 deg where they could
+be read. It misses the start-up rows, the 4 to 0.5 mA edge, PSRR, settling, trim, the no-load output
+at fast_hot (6.9 %) and the light-load rows: any trip lands GATE at the 4 mA level, so slow and
+light load changes throw OUT out of the 120 mV band. The core is drawn as one cell that places and
+wires the pass device, the sink and clamp, both comparators and the divider, and it passes DRC and
+LVS. The real-number SystemVerilog model takes its parameters from block runs and agrees with the
+transistors' undershoot within 8 mV at typical. Every open row is listed in `signoff/pending`; the
+user guide is `doc/datasheet.md`.
 
 ## Block diagram
 
