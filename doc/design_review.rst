@@ -179,4 +179,4 @@ are in the design notes. The figures of the full ``signoff run`` are in the READ
    * - C10. Any light-load trip lands GATE at the 4 mA level.
      - High
      - Not fixed: three attempts (design notes) held light loads only by delaying the 4 mA sink.
-     - light bench: 394.8 mV at typical, 276.3 mV at slow_cold.
+     - light bench: 394.9 mV at typical, 276.3 mV at slow_cold.

@@ -86,7 +86,7 @@ end of each hold.
 | function | at most 3.0 % | 6.9 %; typical 0.15 %, slow_cold 0.24 % | fast_hot | schematic | missed |
 | startup_settle | at most 20 us | no value (re-enable not regulating) | all | schematic | missed |
 | startup_overshoot | at most 80 mV | no value | all | schematic | missed |
-| light_band | within 120 mV of 0.8 V | 394.8 mV (OUT 0.748 to 1.195 V); slow_cold 276.3 mV; no value at fast_hot (not idle) | typical | schematic | missed |
+| light_band | within 120 mV of 0.8 V | 394.9 mV (OUT 0.748 to 1.195 V); slow_cold 276.3 mV; no value at fast_hot (not idle) | typical | schematic | missed |
 | light_rest | no hold of the light bench unsettled | 2 of 3 at typical and slow_cold; no value at fast_hot | typical, slow_cold | schematic | missed |
 | model_undershoot | at most 120 mV | 97.5 mV | typical | model | met |
 | model_settle | at most 150 ns | no value: OUT 1.197 V at the end of the falling edge's window (754 ns after the rising edge) | typical | model | missed |

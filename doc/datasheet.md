@@ -63,7 +63,7 @@ estimated wire loads) and, for the model rows, from `signoff sim signoff/kahvi-r
 | Output error after trim | at most 1 % | missed: with the code held at 8, OUT at no load and 85 C lies above the 1 % band at typical process (0.8137 V at 1.32 V) and at fast process (5.4 to 6.9 %), the no-load rest of the function row; CI gives no figure (runs capped) | typical and fast_hot | schematic | start-up transients and dc bench | missed |
 | Start-up settling from a 10 us ramp | at most 20 us | no value (27 us from the start of the ramp in scratch runs; the re-enable does not settle) | all | schematic | startup bench | missed |
 | Start-up overshoot | at most 80 mV | no value (371 mV at typical in a scratch run) | all | schematic | startup bench | missed |
-| Light and slow load changes from no load: 0 to 0.2 mA and back in 10 ns, 0 to 4 mA in 20 us (light_band) | within 120 mV of 0.8 V | 394.8 mV (OUT 0.748 to 1.195 V); slow_cold 276.3 mV; no value at fast_hot | typical | schematic | light bench | missed |
+| Light and slow load changes from no load: 0 to 0.2 mA and back in 10 ns, 0 to 4 mA in 20 us (light_band) | within 120 mV of 0.8 V | 394.9 mV (OUT 0.748 to 1.195 V); slow_cold 276.3 mV; no value at fast_hot | typical | schematic | light bench | missed |
 | Holds of the light bench not at rest at their end (light_rest) | none | 2 of 3 at typical and slow_cold | typical, slow_cold | schematic | light bench | missed |
 | Model undershoot | at most 120 mV | 97.5 mV | typical | model | model bench | met |
 | Model settling | at most 150 ns | no value (OUT 1.197 V at the end of the falling edge's window; 754 ns after the rising edge) | typical | model | model bench | missed |

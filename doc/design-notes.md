@@ -249,7 +249,7 @@ The follower lifts GATE back with its 4 uA source alone, to about 0.90 V in 40 n
 gives less than 0.2 mA, and OUT falls to the trip again 130 to 150 ns later. EA_OUT dips 0.1 V at
 each trip but is back above its former level within 10 ns, so the ea needs about 4.5 us to reach
 the load. After the return to no load OUT stays near 1.19 V for more than 5 us, because the clamp
-counts only pass current above 0.5 mA and stays dark. The committed circuit gives 394.8 mV at
+counts only pass current above 0.5 mA and stays dark. The committed circuit gives 394.9 mV at
 typical (OUT 0.748 to 1.195 V) and 276.3 mV at slow_cold; at fast_hot the bench stops at its idle
 check, with OUT resting at 0.855 V. A 0 to 1 mA step with 10 ns edges from the same idle state
 (scratch run at typical) goes the same way: TRIP and OVR take turns for 1.9 us with OUT between
