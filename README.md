@@ -81,7 +81,7 @@ end of each hold.
 | pm_noload | at least 45 deg | 67.4 deg typical, 72.9 deg slow_cold; no value at fast_hot (OUT 0.855 V at no load) | fast_hot | schematic | missed |
 | pm_4ma | at least 45 deg | 104.9 deg slow_cold, 111.1 typical; no value at fast_hot (the bench fails on its no-load part) | fast_hot | schematic | missed |
 | psrr | at least 18 dB | -14.2 dB; -10.1 typical | slow_cold | schematic | missed |
-| trim | at most 1.0 % | missed: with the code held at 8, OUT at no load and 85 C lies above the 1 % band at typical process (0.8137 V at 1.32 V) and at fast process (5.4 to 6.9 %); no figure in CI (runs capped at 12 s) | typical, fast_hot | schematic | missed |
+| trim | at most 1.0 % | missed: with the code held at 8, OUT at no load and 85 C lies above the 1 % band at typical process (0.8137 V at 1.32 V) and at fast process (5.4 % at 1.08 V, 6.9 % at fast_hot), from scratch start-up transients at 85 C and the dc bench; no figure in CI (runs capped at 12 s) | typical, fast_hot | schematic | missed |
 | untrimmed (stretch) | reported | no value | all | schematic | printed only |
 | function | at most 3.0 % | 6.9 %; typical 0.15 %, slow_cold 0.24 % | fast_hot | schematic | missed |
 | startup_settle | at most 20 us | no value (re-enable not regulating) | all | schematic | missed |

@@ -60,7 +60,7 @@ estimated wire loads) and, for the model rows, from `signoff sim signoff/kahvi-r
 | PSRR at 1 MHz, 4 mA | at least 18 dB | -14.2 dB (typical -10.1 dB) | slow_cold | schematic | psrr bench | missed |
 | Quiescent current, no load | at most 60 uA | 50.7 uA | typical | schematic | iq bench | met |
 | Output error at mid code, 0 to 4 mA (function) | at most 3 % | 6.9 % (typical 0.15 %, slow_cold 0.24 %) | fast_hot | schematic | dc bench | missed |
-| Output error after trim | at most 1 % | missed: with the code held at 8, OUT at no load and 85 C lies above the 1 % band at typical process (0.8137 V at 1.32 V) and at fast process (5.4 to 6.9 %), the no-load rest of the function row; CI gives no figure (runs capped) | typical and fast_hot | schematic | start-up transients and dc bench | missed |
+| Output error after trim | at most 1 % | missed: with the code held at 8, OUT at no load and 85 C lies above the 1 % band at typical process (0.8137 V at 1.32 V) and at fast process (5.4 % at 1.08 V, 6.9 % at fast_hot), the no-load rest of the function row; CI gives no figure (runs capped) | typical and fast_hot | schematic | scratch start-up transients at 85 C cut at 40 us, and the dc bench at fast_hot | missed |
 | Start-up settling from a 10 us ramp | at most 20 us | no value (27 us from the start of the ramp in scratch runs; the re-enable does not settle) | all | schematic | startup bench | missed |
 | Start-up overshoot | at most 80 mV | no value (371 mV at typical in a scratch run) | all | schematic | startup bench | missed |
 | Light and slow load changes from no load: 0 to 0.2 mA and back in 10 ns, 0 to 4 mA in 20 us (light_band) | within 120 mV of 0.8 V | 394.9 mV (OUT 0.748 to 1.195 V); slow_cold 276.3 mV; no value at fast_hot | typical | schematic | light bench | missed |
@@ -150,6 +150,7 @@ then rises through 200 kOhm onto the soft-start capacitor, and READY releases TR
 VREFS is within 3 % of VREF. While EN is low, the bias is off, GATE and EA_OUT are pulled to VDD,
 and OUT falls through the divider's 20 uA. The start-up rows are not met. From a 10 us supply
 ramp the nominal sample reaches regulation at typical and slow_cold, after overshooting to about
-1.17 V at typical and settling 27 us from the start of the ramp. At no load and -20 C, fast parts
+1.17 V at typical and settling 27 us from the start of the ramp (scratch runs of the startup
+deck on the schematic). At no load and -20 C, fast parts
 and some mismatch samples stay in a TRIP sawtooth instead (pending list), and after a re-enable
 OUT does not settle within 19 us. Do not rely on a bounded start-up overshoot in this cut.

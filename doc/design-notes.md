@@ -239,8 +239,10 @@ from the idle no-load state, steps the load from 0 to 0.2 mA and back with 10 ns
 45 us), then ramps it from 0 to 4 mA in 20 us (55 to 75 us). Its row holds OUT within 120 mV of
 0.8 V. The entries below come from scratch copies of the light and step decks at typical with
 OUT, GATE, EA_OUT, X, TRIP, OVR and the comparator's internal nodes saved, run with a 5 ns step
-limit; on the committed circuit that limit gave the same extremes as the decks' own 0.5 ns
-(0.2 mA step: 1.19486 against 1.19483 V; load step: 89.50 against 89.47 mV).
+limit; on the committed circuit that limit gave the same extremes as a 0.5 ns limit (0.2 mA
+step: 1.19486 against 1.19483 V; load step: 89.50 against 89.47 mV). Several attempt runs with a
+chattering fast path stopped with "timestep too small" at ENB, as in the third round; their
+figures are taken up to the stop and said so.
 
 **Every trip lands GATE at the 4 mA level.** At 0.2 mA the comparator trips with OUT 35 mV low
 (its lead advances the trip on the 3 mV/ns fall). The sink takes GATE from 0.97 to 0.80 V within
@@ -269,7 +271,8 @@ Three attempts were run; none was kept.
    or OVR is high, with Miller shares on X. Switch nodes precharged to GATE and VDD first kicked X
    at every trip and held OUT in a 0.75 to 0.85 V sawtooth at no load. With the nodes steered,
    the 0.2 mA step dipped to 0.61 V before the dark sensor caught it and OUT sat at 0.68 V for
-   1.5 us, and the 0 to 4 mA step fell 241 to 345 mV. A fixed 4 uA Miller transfer while TRIP or
+   1.5 us, and the 0 to 4 mA step fell 241 to 345 mV. One variant held the 0.2 mA step within
+   0.71 to 0.87 V for the 0.7 us before its run stopped at ENB. A fixed 4 uA Miller transfer while TRIP or
    OVR was high made a 2 us relaxation cycle at no load (0.67 to 1.19 V).
 2. **Gentle sink, 4 mA target only on fast falls.** A thirtieth of the target device (10 um,
    about 0.15 mA) pulled GATE while TRIP was high, and the full sink also needed FAST, a copy of
@@ -283,12 +286,14 @@ Three attempts were run; none was kept.
    trip, a 20 um PMOS lifted GATE for about 1 ns after TRIP fell (TRIP delayed through 100 kOhm
    and 20 fF), and in a second version only below 0.5 mA of filtered pass current. The detector
    missed the first trip of the 0 to 4 mA step, the restore turned the pass off at 4 mA, and OUT
-   fell to 0.58 V (253 to 389 mV of undershoot).
+   fell to 0.58 V (253 to 389 mV of undershoot). In the first two runs of this attempt the
+   restore never fired, because two pull-ups of its NAND gate were driven by the inverted
+   inputs; they are the runs quoted for the clamp below.
 
 The clamp of attempts 2 and 3 lifted GATE by 30 uA while OVR was high and moved equal 4 uA
 currents out of X and into EA_OUT. Current taken from X alone drives X below the second stage's
 conduction, and further pull then drags EA_OUT down through the Miller capacitor. With the
-committed sink this clamp brought the 4 to 2 mA overshoot from 260 to 49 mV at 90.5 mV of
+committed sink, in the two runs where the restore never fired, this clamp brought the 4 to 2 mA overshoot from 260 to 49 mV at 90.5 mV of
 undershoot, but it leaves the light-load trip as it is, so it was not kept on its own. The row
 stays open (pending list). A sink whose strength follows OUT's slope at the trip needs a second
 decision stage as fast as the comparator's own, which costs about the 9 uA of its second stage,
