@@ -290,14 +290,26 @@ Three attempts were run; none was kept.
    restore never fired, because two pull-ups of its NAND gate were driven by the inverted
    inputs; they are the runs quoted for the clamp below.
 
-The clamp of attempts 2 and 3 lifted GATE by 30 uA while OVR was high and moved equal 4 uA
-currents out of X and into EA_OUT. Current taken from X alone drives X below the second stage's
-conduction, and further pull then drags EA_OUT down through the Miller capacitor. With the
-committed sink, in the two runs where the restore never fired, this clamp brought the 4 to 2 mA overshoot from 260 to 49 mV at 90.5 mV of
-undershoot, but it leaves the light-load trip as it is, so it was not kept on its own. The row
-stays open (pending list). A sink whose strength follows OUT's slope at the trip needs a second
-decision stage as fast as the comparator's own, which costs about the 9 uA of its second stage,
-nearly all of what the quiescent row leaves.
+The clamp of attempts 2 and 3 lifted GATE by 30 uA while OVR was high and moved equal 4 uA currents
+out of X and into EA_OUT. Current taken from X alone drives X below the second stage's conduction,
+and further pull then drags EA_OUT down through the Miller capacitor. With the committed sink, in
+the two runs where the restore never fired, this clamp brought the 4 to 2 mA overshoot from 260 to
+49 mV at 90.5 mV of undershoot, but it leaves the light-load trip as it is, so it was not kept on
+its own. The row stays open (pending list).
+
+A sink whose strength follows OUT's slope must know the slope before the trip. On the 0 to 4 mA
+step at typical, OUT's fall passes 10 mV/ns 1.81 ns after the load reference's edge and TRIP rises
+at 4.25 ns, when OUT falls at 43 mV/ns. A slope detector was then measured as an observer only, in
+scratch copies of the step and light decks, driving nothing: a capacitor from OUT onto a PMOS diode
+biased from NB, mirrored against a sink 0.5 or 1 uA larger, then a snapping inverter, for a
+threshold near 10 mV/ns. With 50 fF on 2 uA (4.5 uA from the supply) its output rose 0.83 ns after
+TRIP, with the mirror halved onto a smaller output node (3.25 uA) 0.82 ns after, and with 100 fF on
+4 uA (9 uA) 0.22 ns after. Each lags its threshold by 2.7 to 3.3 ns, because its output node is
+charged only by the excess over the threshold, a fraction of a microamp. The 4.5 uA version stayed
+low through the whole light bench at typical (25, 1 and 48 trips in its three phases). A detector
+that leads the trip therefore needs more than the 9.3 uA that the quiescent row leaves. These runs
+changed no circuit and are not counted as attempts; with the observer in place and a 5 ns step
+limit the step deck gave 89.4 to 89.5 mV of undershoot, as without it.
 
 ## Comparator
 
