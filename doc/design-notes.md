@@ -272,8 +272,8 @@ Three attempts were run; none was kept.
    at every trip and held OUT in a 0.75 to 0.85 V sawtooth at no load. With the nodes steered,
    the 0.2 mA step dipped to 0.61 V before the dark sensor caught it and OUT sat at 0.68 V for
    1.5 us, and the 0 to 4 mA step fell 241 to 345 mV. One variant held the 0.2 mA step within
-   0.71 to 0.87 V for the 0.7 us before its run stopped at ENB. A fixed 4 uA Miller transfer while TRIP or
-   OVR was high made a 2 us relaxation cycle at no load (0.67 to 1.19 V).
+   0.71 to 0.87 V for the 0.7 us before its run stopped at ENB. A fixed 4 uA Miller transfer
+   while TRIP or OVR was high made a 2 us relaxation cycle at no load (0.67 to 1.19 V).
 2. **Gentle sink, 4 mA target only on fast falls.** A thirtieth of the target device (10 um,
    about 0.15 mA) pulled GATE while TRIP was high, and the full sink also needed FAST, a copy of
    the comparator's mirror-diode current against NB units. The 0.2 mA step then stayed within
@@ -307,7 +307,10 @@ TRIP, with the mirror halved onto a smaller output node (3.25 uA) 0.82 ns after,
 4 uA (9 uA) 0.22 ns after. Each lags its threshold by 2.7 to 3.3 ns, because its output node is
 charged only by the excess over the threshold, a fraction of a microamp. The 4.5 uA version stayed
 low through the whole light bench at typical (25, 1 and 48 trips in its three phases). A detector
-that leads the trip therefore needs more than the 9.3 uA that the quiescent row leaves. These runs
+that leads the trip therefore needs more than the 9.3 uA that the quiescent row leaves. The 9 uA
+version, 0.22 ns late, was not wired to the sink: at the 40 to 50 mV/ns fall after the trip its
+lag alone would add an estimated 10 mV to the step (not run), it would leave 0.3 uA of the
+quiescent row, and it does nothing for the return to no load, where the clamp is dark. These runs
 changed no circuit and are not counted as attempts; with the observer in place and a 5 ns step
 limit the step deck gave 89.4 to 89.5 mV of undershoot, as without it.
 
